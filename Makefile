@@ -1,0 +1,59 @@
+# Build, tests and sign-off of the modulator
+
+PYTHON ?= python3
+BUILD := build
+
+DWA_RTL := rtl/dwa.sv
+
+.DELETE_ON_ERROR:
+.PHONY: all dwa-sim test check loop-sine
+
+all: $(BUILD)/dwa_cosim.so
+
+# d_cosim library
+# vlnggen names its library after the first .v argument and writes it to the
+# working directory (".so" for .sv sources), so it runs in a folder of its own
+# on a .v link to the wrapper.
+$(BUILD)/dwa_cosim.so: rtl/dwa_cosim.sv $(DWA_RTL)
+	rm -rf $(BUILD)/vlnggen
+	mkdir -p $(BUILD)/vlnggen
+	ln -s $(CURDIR)/rtl/dwa_cosim.sv $(BUILD)/vlnggen/dwa_cosim.v
+	cd $(BUILD)/vlnggen && ngspice vlnggen -- --top-module dwa_cosim dwa_cosim.v $(CURDIR)/$(DWA_RTL) \
+		</dev/null >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $(BUILD)/vlnggen/dwa_cosim.so || { cat $(BUILD)/vlnggen/vlnggen.log; echo "vlnggen made no library" >&2; exit 1; }
+	mv $(BUILD)/vlnggen/dwa_cosim.so $@
+
+# DWA bench (Verilator) and reset test (Icarus)
+$(BUILD)/dwa_tb/Vdwa_tb: tests/dwa_tb.sv $(DWA_RTL)
+	rm -rf $(BUILD)/dwa_tb
+	mkdir -p $(BUILD)
+	verilator --binary --build-jobs 2 --top-module dwa_tb --Mdir $(BUILD)/dwa_tb tests/dwa_tb.sv $(DWA_RTL) \
+		>$(BUILD)/dwa_tb_build.log 2>&1 || { cat $(BUILD)/dwa_tb_build.log; exit 1; }
+
+$(BUILD)/dwa_reset.vvp: tests/dwa_reset_tb.sv $(DWA_RTL)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ tests/dwa_reset_tb.sv $(DWA_RTL)
+
+# Misses go to stderr so that stdout holds the two figures alone.
+dwa-sim: $(BUILD)/dwa_tb/Vdwa_tb $(BUILD)/dwa_reset.vvp
+	$(BUILD)/dwa_tb/Vdwa_tb >$(BUILD)/dwa_tb.log
+	vvp -n $(BUILD)/dwa_reset.vvp >$(BUILD)/dwa_reset.log
+	grep '^miss' $(BUILD)/dwa_tb.log >&2 || true
+	grep '^failures = ' $(BUILD)/dwa_tb.log
+	grep '^reset_unknowns = ' $(BUILD)/dwa_reset.log
+
+# Python tests, the cosim smoke test among them
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# Sign-off of every configuration, then the open list
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: test
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# The main job: the -3 dBFS sine on the whole transistor circuit at tt
+loop-sine: all
+	signoff sim signoff/sdm.toml loop_sine --corner tt

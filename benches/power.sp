@@ -1,0 +1,40 @@
+Whole-modulator supply power in both modes, idle input
+.include benches/sdm_fixture.spice
+.include spice/int2.spice
+.include spice/flash.spice
+.include spice/sdm.spice
+
+* Trapezoidal steps, device bypass and a relaxed tolerance (3e-3, which
+* moved x1 and x2 by under 0.5 mV against 1e-3 over the first clocks) save
+* about a third of the run time of the whole modulator.
+.option bypass=1 method=trap reltol=3e-3 trtol=20
+
+.param narrow=0 fclk=64e6 tramp=100n trst={tramp+4/fclk}
+
+* idle input at the common mode, 100 ohm each side
+vsrcp srcp 0 0.6
+vsrcn srcn 0 0.6
+rinp srcp inp 100
+rinn srcn inn 100
+
+.save i(vsup) i(vrefsrc) v(vsup) v(vrefsrc)
+
+.control
+* wide mode, 64 clocks, average over the last 32
+tran 0.2n 1.1u 0 50p
+let p = -v(vsup)*i(vsup) - v(vrefsrc)*i(vrefsrc)
+meas tran pwide avg p from=0.6u to=1.1u
+let wide_mw = pwide*1e3
+print wide_mw
+
+* narrow mode, 40 clocks at 25.6 MHz, average over the last 16
+alterparam narrow=1
+alterparam fclk=25.6e6
+reset
+tran 0.5n 1.71u 0 50p
+let p = -v(vsup)*i(vsup) - v(vrefsrc)*i(vrefsrc)
+meas tran pnarrow avg p from=1.0765625u to=1.7015625u
+let narrow_mw = pnarrow*1e3
+print narrow_mw
+.endc
+.end

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan of the modulator was reviewed before any circuit was drawn. Each
+finding below is a case that broke the plan, worked through by hand or by
+equation runs, with the fix taken into the design and the bench or run that
+shows it. Findings R1 to R15 come from the first round. C1 and C2 come from a
+second reading of the plan and were checked against the first-cut circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The adder's sum node was reset while a slow comparator was still
+       deciding, so decisions near a threshold were pulled toward mid-code and
+       the quantizer gain fell at the slow corners.
+     - serious
+     - The sum node and the adder plates are reset only in p1r, which starts
+       after clkd has registered the code.
+     - comparator bench, threshold_scale and wrong_codes at every corner
+   * - R2
+     - The sum node was reset from a supply divider while the reference pairs
+       sat on ladder taps, so the two input pairs of each comparator worked at
+       different common modes and the threshold scale moved with supply.
+     - serious
+     - The sum node is reset from the ladder's decoupled middle tap.
+     - own row threshold_scale, 0.9 to 1.1 at every corner
+   * - R3
+     - Minimum-length transmission gates at mid-rail barely conduct at ss,
+       -20 C, 1.14 V, which leaves signal-dependent residue in the samples.
+     - serious
+     - Mid-rail switches use L of 0.3 um or more and several fingers. The input
+       switch is 20/40 um in 4 and 8 fingers.
+     - tgate bench, own row ron_max_ohm at every corner
+   * - R4
+     - An OTA bench with a resistive CMFB and no clocking measures an
+       operating point the circuit never has, and only one of its two loops.
+     - serious
+     - Gain and offset come from the clocked integrator in transient. The .ac
+       operating point must match the transient within 5 mV, and phase margin
+       is printed for the p1 and the p2 network.
+     - ota1 and ota2 benches, pm_deg twice, both judged
+   * - R5
+     - Comparator offset was missing from the SNDR and swing budgets.
+     - serious
+     - PMOS input pairs of 1.5 um2 and adder units of 2 Cu, sized together for
+       an offset sigma under a quarter level.
+     - offset_comparator row (10 seeded samples); the model takes the sigma
+       once it is built
+   * - R6
+     - The longest transistor runs could exceed the 30-minute limit of one
+       run.
+     - serious
+     - A 32-clock run was timed first, and loop_sine and loop_dc were sized
+       from it. The 544-clock record is a make target.
+     - doc/runtime.md, bench minutes
+   * - R7
+     - With Cs1 equal to the DAC a full-scale input overloads the loop.
+     - serious
+     - Cs1 is 14 Cu against 15 DAC units, and dynamic range is taken from a
+       -60 dBFS record.
+     - comes with the model (stable_fs)
+   * - R8
+     - The half-clock skew of the adder's input sample puts a first difference
+       of the signal into x2.
+     - minor
+     - Swing budget of +-0.3 V differential for x1 and x2.
+     - loop_sine prints x1_peak_v and x2_peak_v
+   * - R9
+     - A late comparator could make the thermometer output differ from the
+       code the DAC used.
+     - minor
+     - The thermometer output is the DWA's registered code.
+     - dwa_sim bench checks therm against sel every clock
+   * - R10
+     - The model agreement budget was nearly used up by start-up and the vref
+       drop.
+     - minor
+     - The averaging window starts well after reset, and the model starts from
+       the transistors' state and uses the vref seen at the DAC.
+     - comes with the model (model_error_fs)
+   * - R11
+     - The OTA noise term was optimistic for a folded cascode.
+     - minor
+     - Cu of about 80 fF and a budget of 41 uV.
+     - noise bench, noise_narrow at every corner
+   * - R12
+     - Nothing held the pointer logic's real delay, since d_cosim has none.
+     - minor
+     - The flow constrains clkd to sel within 4.5 ns at the slow corner.
+     - comes with the DWA flow (dwa_setup)
+   * - R13
+     - The p2 window was overstated.
+     - minor
+     - ota1 is sized for the window that ends at p2e, about 6.9 ns at ss.
+     - settle bench at ss_hot
+   * - R14
+     - With the DAC's top plates on the summing nodes, the p1 short returns
+       the charge of p2 and the DAC adds nothing.
+     - serious
+     - The DAC's top plates share Cs1's switched top nodes.
+     - loop_dc (a dead DAC fails it at once), settle bench DAC code
+   * - R15
+     - vcmo at 0.6 V sits off the centre of the OTA output range at ss, and
+       the settling step did not fit.
+     - serious
+     - vcmo is set at the centre of the sized range, and the settle step is
+       placed symmetric about zero differential.
+     - settle bench at ss_cold and ss_hot
+   * - C1
+     - At half scale the correct mean is exactly a DAC level, so a loop whose
+       integrators are dead still passes the DC test at every corner.
+     - serious
+     - loop_dc adds a window at 3/7 V, where the correct mean lies midway
+       between two levels, and prints the larger error.
+     - loop_dc error_fs
+   * - C2
+     - A single gain figure measured at zero output hides an OTA whose gain
+       collapses inside the swing that the loop needs.
+     - serious
+     - gain_db is the lowest incremental gain over +-0.4 V differential
+       output. The model must also fail when x1 or x2 leaves that range.
+     - ota1 and ota2 benches; the model part comes with the model

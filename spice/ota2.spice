@@ -1,0 +1,54 @@
+* Second integrator OTA: ota1's circuit at about a sixth of its current
+.subckt ota2 vdd vss inp inn outp outn cmfb vbp vbpc vbnc vbn
+
+* tail, 125 uA
+xtail tail vbp vdd vdd sg13_lv_pmos w=62.5u l=0.5u ng=10 $ 6.25x the bias replica, 2 uA/um
+
+* input pair
+* Small, because its gate loads Ci2 = Cs2 = 2 Cu. Its flicker noise is shaped
+* by the first integrator.
+xinp foldn inp tail tail sg13_lv_pmos w=40u l=0.2u ng=8 $ 1 mS at tt, about 70 fF
+xinn foldp inn tail tail sg13_lv_pmos w=40u l=0.2u ng=8
+
+* NMOS sinks, 102.5 uA a side, half on vbn and half on the common-mode loop
+xsbp foldp vbn vss vss sg13_lv_nmos w=22.8u l=1u ng=4 $ 2.25 uA/um like the bias replica
+xscp foldp cmfb vss vss sg13_lv_nmos w=22.8u l=1u ng=4
+xsbn foldn vbn vss vss sg13_lv_nmos w=22.8u l=1u ng=4
+xscn foldn cmfb vss vss sg13_lv_nmos w=22.8u l=1u ng=4
+
+* NMOS cascodes, gates driven by the boosters
+xncp outp gp foldp vss sg13_lv_nmos w=6u l=0.2u $ 6.7 uA/um as in ota1
+xncn outn gn foldn vss sg13_lv_nmos w=6u l=0.2u
+
+* PMOS cascodes and sources, 40 uA a side
+xpcp outp vbpc srcp vdd sg13_lv_pmos w=33.3u l=0.3u ng=6 $ 1.2 uA/um as in ota1
+xpcn outn vbpc srcn vdd sg13_lv_pmos w=33.3u l=0.3u ng=6
+xpsp srcp vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ 2x the bias replica
+xpsn srcn vbp vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+
+* cascode boosters, as in ota1
+xsfr vss vbnc sr sr sg13_lv_pmos w=0.8u l=0.3u
+xsfrb sr vbp vdd vdd sg13_lv_pmos w=1u l=0.5u $ 2 uA
+xsfp vss foldp sfp sfp sg13_lv_pmos w=0.8u l=0.3u
+xsfpb sfp vbp vdd vdd sg13_lv_pmos w=1u l=0.5u
+xsfn vss foldn sfn sfn sg13_lv_pmos w=0.8u l=0.3u
+xsfnb sfn vbp vdd vdd sg13_lv_pmos w=1u l=0.5u
+
+* booster, P side
+xb1p gp sfp tbp vss sg13_lv_nmos w=2.5u l=0.3u $ 4 uA/um as in ota1
+xb2p mbp sr tbp vss sg13_lv_nmos w=2.5u l=0.3u
+xbtp tbp vbn vss vss sg13_lv_nmos w=8.9u l=1u ng=2 $ 20 uA
+xb3p gp mbp vdd vdd sg13_lv_pmos w=4u l=0.5u
+xb4p mbp mbp vdd vdd sg13_lv_pmos w=4u l=0.5u
+
+* booster, N side
+xb1n gn sfn tbn vss sg13_lv_nmos w=2.5u l=0.3u
+xb2n mbn sr tbn vss sg13_lv_nmos w=2.5u l=0.3u
+xbtn tbn vbn vss vss sg13_lv_nmos w=8.9u l=1u ng=2
+xb3n gn mbn vdd vdd sg13_lv_pmos w=4u l=0.5u
+xb4n mbn mbn vdd vdd sg13_lv_pmos w=4u l=0.5u
+
+* booster compensation, holds the cascode gates above the booster's bandwidth
+xcgp gp vss cap_cmim w=9u l=9u $ 0.12 pF, about 5x the cascode's Cgs
+xcgn gn vss cap_cmim w=9u l=9u
+.ends ota2

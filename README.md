@@ -1,0 +1,62 @@
+# Dual-mode second-order delta-sigma modulator, IHP SG13G2
+
+This IP is a second-order switched-capacitor delta-sigma modulator with a 4-bit flash quantizer, built at transistor level on the sg13_lv devices of IHP SG13G2 at 1.2 V. It digitises the I or Q baseband of a multi-mode cellular receiver. Wide mode clocks at 64 MHz and converts a 2 MHz band (OSR 16). Narrow mode clocks at 25.6 MHz and converts a 200 kHz band (OSR 64) with the OTA bias cut to about 0.3 of its wide-mode value. Full scale is 1.0 V peak differential around a 0.6 V common mode.
+
+The loop is the low-distortion feed-forward (CIFF) form, so both integrators carry mostly shaped quantization error and the input reaches the quantizer through a passive adder. The 15-unit cap_cmim feedback DAC is driven through data weighted averaging (DWA). A rotating pointer in SystemVerilog selects the units, so their mismatch is shaped out of band and every unit is used equally often. The pointer logic runs inside the ngspice transient through d_cosim and Verilator.
+
+```
+ inp/inn ──┬──[Cs1 14 Cu]──┐              ┌──[Cs2 2 Cu]──┐
+           │               ├─ int1 (ota1) ─┤              ├─ int2 (ota2) ── x2
+           │  DAC 15 Cu ───┘  x1           │              │
+           │                               └──────────────┘
+           │  adder  u : x1 : x2 = 1 : 2 : 1  ──► flash (15 StrongARM, rppd ladder)
+           │                                                    │ raw code
+           └────────────── DAC ◄── dacdrv ◄── dwa (SV, d_cosim) ◄┘  ──► t[14:0], s[14:0]
+ clk ─► clkgen (p1, p2, early and late phases, clkq, clkd)   ibias, mode ─► bias (mirror bank, vcm)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+The main job, the whole modulator on transistors converting a -3 dBFS sine at the typical corner, and its SNDR:
+
+```
+make && signoff sim signoff/sdm.toml loop_sine --corner tt
+```
+
+The tests, which build everything, run the Python tests and run `signoff run` on every configuration in signoff/:
+
+```
+make check
+```
+
+The project needs `signoff`, the sign-off command installed on the design machines. It judges every figure against the specification's limits over the corners. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list in signoff/pending, which CI prints.
+
+## Pins
+
+| Pin | Direction | Type | Range and function |
+|---|---|---|---|
+| vdd, vss | | power, ground | 1.14 to 1.26 V |
+| vref | input | analog | DAC and ladder reference, 1.0 V, decoupled inside by 20 pF |
+| ibias | input | analog | master bias current, 20 uA into the pin |
+| clk | input | digital | 64 MHz (wide) or 25.6 MHz (narrow), 50% duty |
+| mode | input | digital | low for wide mode, high for narrow mode |
+| rst_n | input | digital | low resets the DWA pointer and outputs |
+| inp, inn | input | analog | 0.6 V common mode, 1.0 V peak differential full scale |
+| t0 to t14 | output | digital | thermometer code that the DAC used |
+| s0 to s14 | output | digital | DAC unit selects |
+
+## Files
+
+| Folder | Content |
+|---|---|
+| spice/ | one hand-written subcircuit per block |
+| rtl/ | DWA pointer logic and its d_cosim wrapper |
+| benches/ | ngspice decks that signoff runs |
+| python/ | SNDR and whole-modulator measurements |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | Python tests, the DWA testbenches and the cosim smoke test |
+| doc/ | design review, failures and run times |
