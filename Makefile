@@ -6,7 +6,7 @@ BUILD := build
 DWA_RTL := rtl/dwa.sv
 
 .DELETE_ON_ERROR:
-.PHONY: all dwa-sim test check loop-sine
+.PHONY: all dwa-sim test check loop-sine loop-long
 
 all: $(BUILD)/dwa_cosim.so
 
@@ -57,3 +57,7 @@ check: test
 # The main job: the -3 dBFS sine on the whole transistor circuit at tt
 loop-sine: all
 	signoff sim signoff/sdm.toml loop_sine --corner tt
+
+# The 544-clock record, too long for CI (several hours)
+loop-long: all
+	signoff sim sweeps/long.toml loop_long --corner tt

@@ -83,11 +83,11 @@ meas tran iflash avg i(vflash) from=$&tfirst to=$&tend
 let comparator_ua = -iflash/ntap*1e6
 print comparator_ua
 linearize v(up) v(un) v(sump) v(sumn) v(vdd) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14)
-let u = v(up) - v(un)
-let s = v(sump) - v(sumn)
+let uin = v(up) - v(un)
+let ssum = v(sump) - v(sumn)
 let half = v(vdd)[0]/2
 let vrefv = v(vref)[0]
-let nd = length(u) - 1
+let nd = length(uin) - 1
 
 * decisions as bits, bit k of decision j at k*nd + j
 let bits = vector(ntap*nd)
@@ -130,8 +130,8 @@ while k < ntap
   while j < nd
     if found lt 0.5
       if bits[k*nd + j] gt 0.5
-        let trip[k] = (u[j - 1] + u[j])/2
-        let strip[k] = (s[j - 1] + s[j])/2
+        let trip[k] = (uin[j - 1] + uin[j])/2
+        let strip[k] = (ssum[j - 1] + ssum[j])/2
         let found = 1
       end
     end
@@ -150,7 +150,7 @@ while j < nd
   let bad = 0
   let k = 0
   while k < ntap
-    let expect = u[j] gt trip[k]
+    let expect = uin[j] gt trip[k]
     if abs(bits[k*nd + j] - expect) gt 0.5
       let bad = 1
     end
@@ -179,31 +179,38 @@ end
 let threshold_scale = sxt/sxx
 
 * sum-node swing per volt of u, from the tracked samples
-let ubar = mean(u)
-let sbar = mean(s)
-let attenuation = mean((u - ubar)*(s - sbar))/mean((u - ubar)*(u - ubar))
+let ubar = mean(uin)
+let sbar = mean(ssum)
+let attenuation = mean((uin - ubar)*(ssum - sbar))/mean((uin - ubar)*(uin - ubar))
 
 * middle comparator trip point at the sum node
 let offset_mv = strip[7]*1e3
-let t7 = trip[7]
 let uqv = 0.25*2/15*vrefv
 let hi = 1.8*half
 let lo = 0.2*half
+let t7 = trip[7]
+set ucenv = "$&t7"
+set uqset = "$&uqv"
+set halfv = "$&half"
+set hiv = "$&hi"
+set lov = "$&lo"
 print threshold_scale wrong_codes offset_mv attenuation
 
 * delay run, a quarter level either side of the middle trip point
 * Edge 2 takes d7 low and edge 3 takes it high. The delay runs from clkq at
 * half swing to d7 within 10% of its final level.
 alterparam sweep=0
-alterparam ucen=$&t7
-alterparam uq=$&uqv
+alterparam ucen=$ucenv
+alterparam uq=$uqset
 reset
+let tp = 1/64e6
+let t0 = tp/2 + 1n
 let tstop2 = t0 + 3*tp + 3n
 tran 0.1n $&tstop2 0 0.1n
 let ta = t0 + 2*tp - 1n
 let tb = t0 + 3*tp - 1n
-meas tran delay_fall trig v(clkq) val=$&half rise=1 td=$&ta targ v(d7) val=$&lo fall=1 td=$&ta
-meas tran delay_rise trig v(clkq) val=$&half rise=1 td=$&tb targ v(d7) val=$&hi rise=1 td=$&tb
+meas tran delay_fall trig v(clkq) val=$halfv rise=1 td=$&ta targ v(d7) val=$lov fall=1 td=$&ta
+meas tran delay_rise trig v(clkq) val=$halfv rise=1 td=$&tb targ v(d7) val=$hiv rise=1 td=$&tb
 let delay_ns = 1e9*delay_fall
 if delay_rise gt delay_fall
   let delay_ns = 1e9*delay_rise

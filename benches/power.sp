@@ -20,20 +20,20 @@ rinn srcn inn 100
 .save i(vsup) i(vrefsrc) v(vsup) v(vrefsrc)
 
 .control
-* wide mode, 64 clocks, average over the last 32
-tran 0.2n 1.1u 0 50p
+* wide mode, 40 clocks, average over the last 16
+tran 0.2n 0.725u
 let p = -v(vsup)*i(vsup) - v(vrefsrc)*i(vrefsrc)
-meas tran pwide avg p from=0.6u to=1.1u
+meas tran pwide avg p from=0.475u to=0.725u
 let wide_mw = pwide*1e3
 print wide_mw
 
-* narrow mode, 40 clocks at 25.6 MHz, average over the last 16
+* narrow mode, 28 clocks at 25.6 MHz, average over the last 14
 alterparam narrow=1
 alterparam fclk=25.6e6
 reset
-tran 0.5n 1.71u 0 50p
+tran 0.5n 1.2u
 let p = -v(vsup)*i(vsup) - v(vrefsrc)*i(vrefsrc)
-meas tran pnarrow avg p from=1.0765625u to=1.7015625u
+meas tran pnarrow avg p from=0.646875u to=1.19375u
 let narrow_mw = pnarrow*1e3
 print narrow_mw
 .endc

@@ -7,44 +7,41 @@ xbs1 vb vdd bs1 vss sg13_lv_nmos w=0.3u l=10u
 xbs2 bs1 vdd bs2 vss sg13_lv_nmos w=0.3u l=10u
 xbs3 bs2 vdd vss vss sg13_lv_nmos w=0.3u l=10u
 
-* preamp tails
-* Each pair has its own tail, so a common-mode difference between the sum
-* node and the ladder taps cannot shift the current split between the pairs.
+* preamp tails, about 3 uA each
+* Each pair has its own tail, so a common-mode step on the floating sum node
+* cannot move the current split between the signal pair and the reference pair.
 xts0 ts vb vdd vdd sg13_lv_pmos w=1u l=2u
 xts1 ts vb vdd vdd sg13_lv_pmos w=1u l=2u
 xtr0 tr vb vdd vdd sg13_lv_pmos w=1u l=2u
 xtr1 tr vb vdd vdd sg13_lv_pmos w=1u l=2u
 
-* preamp pairs, drain currents summed on ca and cb
-* Each device is two 4u/0.2u fingers (1.6 um2) drawn as separate instances,
-* because the length error of each finger is independent.
-xsigp0 ca inp ts vdd sg13_lv_pmos w=4u l=0.2u
-xsigp1 ca inp ts vdd sg13_lv_pmos w=4u l=0.2u
-xsign0 cb inn ts vdd sg13_lv_pmos w=4u l=0.2u
-xsign1 cb inn ts vdd sg13_lv_pmos w=4u l=0.2u
-xrefn0 ca refn tr vdd sg13_lv_pmos w=4u l=0.2u
-xrefn1 ca refn tr vdd sg13_lv_pmos w=4u l=0.2u
-xrefp0 cb refp tr vdd sg13_lv_pmos w=4u l=0.2u
-xrefp1 cb refp tr vdd sg13_lv_pmos w=4u l=0.2u
+* preamp pairs, drain currents summed on pa and pb
+* 1.6 um2 a device for matching, and W/L 0.6 for about 0.2 V of overdrive,
+* so a pair stays linear over the +-0.2 V of the outer thresholds. Each device
+* is two fingers drawn as separate instances.
+xsigp0 pa inp ts vdd sg13_lv_pmos w=0.5u l=1.6u
+xsigp1 pa inp ts vdd sg13_lv_pmos w=0.5u l=1.6u
+xsign0 pb inn ts vdd sg13_lv_pmos w=0.5u l=1.6u
+xsign1 pb inn ts vdd sg13_lv_pmos w=0.5u l=1.6u
+xrefn0 pa refn tr vdd sg13_lv_pmos w=0.5u l=1.6u
+xrefn1 pa refn tr vdd sg13_lv_pmos w=0.5u l=1.6u
+xrefp0 pb refp tr vdd sg13_lv_pmos w=0.5u l=1.6u
+xrefp1 pb refp tr vdd sg13_lv_pmos w=0.5u l=1.6u
 
-* cascodes
-* Gates at vss. They keep the latch kickback on pa and pb away from the
-* input gates, which sit on the floating sum node and on the ladder taps.
-xcasa pa vss ca vdd sg13_lv_pmos w=4u l=0.2u
-xcasb pb vss cb vdd sg13_lv_pmos w=4u l=0.2u
-
-* preamp loads, about 100 kohm, gain 3 to 4
-xloada pa vss vss rppd w=0.5u l=195u
-xloadb pb vss vss rppd w=0.5u l=195u
+* preamp loads, about 85 kohm, gain near 1.3
+xloada pa vss vss rppd w=0.5u l=170u
+xloadb pb vss vss rppd w=0.5u l=170u
 
 * clock inversion
 xclkn clkb clkq vss vss sg13_lv_nmos w=1u l=0.13u
 xclkp clkb clkq vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * latch tail and input pair
-xtail tail clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xina xa pb tail vdd sg13_lv_pmos w=2u l=0.2u
-xinb xb pa tail vdd sg13_lv_pmos w=2u l=0.2u
+xtail tail clkb vdd vdd sg13_lv_pmos w=6u l=0.13u
+xina0 xa pb tail vdd sg13_lv_pmos w=4u l=0.2u
+xina1 xa pb tail vdd sg13_lv_pmos w=4u l=0.2u
+xinb0 xb pa tail vdd sg13_lv_pmos w=4u l=0.2u
+xinb1 xb pa tail vdd sg13_lv_pmos w=4u l=0.2u
 
 * regenerative latch
 xlpa outa outb xa vdd sg13_lv_pmos w=2u l=0.13u

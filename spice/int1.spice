@@ -76,8 +76,8 @@ xsh botp botn p2 p2b vdd vss tgate wn=20u wp=40u l=0.3u ngn=4 ngp=8
 * The P side feeds the OTA's inverting input, so outp follows inp.
 xtcp topp p1e vcmi vss sg13_lv_nmos w=4u l=0.13u
 xtcn topn p1e vcmi vss sg13_lv_nmos w=4u l=0.13u
-xtsp topp p2e sump vss sg13_lv_nmos w=8u l=0.13u
-xtsn topn p2e sumn vss sg13_lv_nmos w=8u l=0.13u
+xtsp topp p2e sump vss sg13_lv_nmos w=24u l=0.13u ng=4
+xtsn topn p2e sumn vss sg13_lv_nmos w=24u l=0.13u ng=4
 
 * amplifier and common-mode loop
 xota vdd vss sumn sump outp outn cmfb vbp vbpc vbnc vbn ota1

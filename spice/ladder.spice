@@ -1,9 +1,9 @@
 * Reference ladder for the flash comparators
 .subckt ladder vref vss r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14
 
-* end resistors, middle tap at 0.3 of vref
-xtop vref r14 vss rppd w=1u l=117u
-xbot r0 vss vss rppd w=1u l=39u
+* end resistors, middle tap at 0.2 of vref
+xtop vref r14 vss rppd w=1u l=136u
+xbot r0 vss vss rppd w=1u l=19.6u
 
 * taps, 14 mV apart at 20 uA
 xs0 r1 r0 vss rppd w=1u l=2.45u

@@ -1,0 +1,36 @@
+Whole modulator, -3 dBFS coherent sine over 512 clocks, wide mode
+.include benches/sdm_fixture.spice
+.include spice/int2.spice
+.include spice/flash.spice
+.include spice/sdm.spice
+
+* Trapezoidal steps, device bypass and a relaxed tolerance (3e-3, which
+* moved x1 and x2 by under 0.5 mV against 1e-3 over the first clocks) save
+* about a third of the run time of the whole modulator.
+.option bypass=1 method=trap reltol=3e-3 trtol=20
+
+* 544 clocks at 64 MHz, tone in bin 5 of the last 512
+.param narrow=0 fclk=64e6 tramp=100n trst={tramp+4/fclk}
+.param fin={5*fclk/512} amp={0.5*10**(-3/20)}
+
+* input, 100 ohm each side
+vsinp srcp 0 sin(0.6 {amp} {fin} {tramp})
+vsinn srcn 0 sin(0.6 {-amp} {fin} {tramp})
+rinp srcp inp 100
+rinn srcn inn 100
+
+.save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmo)
+
+.control
+tran 0.5n 8.6u
+linearize v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.vcmo
+set wr_singlescale
+set wr_vecnames
+let x1p = v(xdut.x1p)
+let x1n = v(xdut.x1n)
+let x2p = v(xdut.x2p)
+let x2n = v(xdut.x2n)
+let vcmo = v(xdut.vcmo)
+wrdata codes.txt t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 x1p x1n x2p x2n vcmo
+.endc
+.end

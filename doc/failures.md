@@ -25,3 +25,43 @@ sndr.py read 34 dB on a non-coherent tone whose true SNDR was 60 dB, because of 
 ## Bubble generator made valid codes
 
 The DWA bench's first bubble generator cleared the top one of a thermometer code, which gives a lower valid code rather than a bubble. It now sets a one above the edge or clears a zero below it.
+
+## Folded cascode gain of 42 dB
+
+The first ota1, a plain folded cascode, gave 42 dB at tt. The NMOS devices of this kit have an intrinsic gain of only 15 to 25, so the NMOS side sets the output resistance. The NMOS cascodes are now gain-boosted, each fold node held at vbnc (about 0.2 V) by a small amplifier, which brought the gain to 59 to 62 dB at tt.
+
+## Slow boosters
+
+The first boosters had 20 uA tails. They left a slow settling tail (about 2 ns at ss_hot) and cost 10 to 16 degrees at the p1 crossover, where the margin fell to 56 degrees at ss_cold. The tails went to 60 uA, the cascodes to 45/0.2 um and each cascode gate got 0.5 pF so that it stops following its source. The p1 margin is now 73 to 77 degrees.
+
+## Flicker noise of ota1
+
+A 30 um2 input pair gave about 22 uV of in-band flicker noise at the OTA input in narrow mode. A 160 um2 pair and 1 um sinks brought it to 12 uV, which is still 23 to 26 uV at the modulator input. It is not fixed. The noise row still passes at every corner run so far, with little margin at ff_hot.
+
+## Operating point of the clocked OTA benches
+
+With 1 Gohm from the summing nodes, the input pair's gate leakage (0.1 to 0.3 nA) moved the summing nodes by about 80 mV, so .op did not match the transient. The DC paths are 100 Mohm in the transient and 1 to 10 Mohm for .op, with their sources set from the settled transient.
+
+## Gain at ss_hot in wide mode
+
+The OTA alone gives 54 to 59 dB, but the clocked bench reads 50.9 dB at ss_hot in wide mode, because the switch RC leaves 0.1 to 1 mV on the summing nodes at the end of p2. It passes, with under 1 dB of margin. It is not fixed.
+
+## vcmo pulled down at start-up
+
+vcmo fell by about 0.1 V when the adder and CMFB capacitors were first reset. Its decoupling went from 2 pF to 4 pF.
+
+## Second integrator's common mode drifted
+
+With Cs2's bottom plates shorted to each other in p2, nothing held the summing nodes' common mode, since the second integrator has no DAC. It drifted 50 to 90 mV above vcmi within 14 clocks, and ota2 stops working above about 0.44 V of input common mode at ss_cold. The bottoms now go to vcmo in p2.
+
+## Noise bench operating point
+
+The first noise bench left the CMFB control node floating, so .op put both outputs at the rail and .noise did not converge. The control node is now held through 10 Mohm at vbn plus the output common-mode error, where the switched-capacitor loop holds it on average, and the summing nodes through 1 Mohm to vcmi and 10 Mohm across Ci.
+
+## Whole-modulator run time
+
+The first 32-clock run of the whole modulator took 944 s at tt (about 25 s a clock at reltol 1e-3), five times the plan's estimate. The time goes into about 1,250 PSP transistors at about 13 us an evaluation and about 390 time points a clock, most of them at the clock edges where 15 comparators regenerate and the DAC switches. Device bypass and trapezoidal integration came first, then reltol 2e-3 and trtol 20 for loop_sine (about 20% less) and 3e-3 for the DC runs (about 30% less). A tolerance of 5e-3 stopped with 'timestep too small'. loop_sine and loop_dc still run well over the 20 minutes that were planned, so their benches allow 90 minutes.
+
+## First integrator settling at ss_hot
+
+The settle bench read 2.4 to 2.6% at ss_hot against the 1% limit (0.4% at tt, 0.25% at ff_hot). The charge of Cs1 and the DAC, 29 Cu a side, passes through the p2e switch to the summing node, and its 8 um NMOS left about 190 ohm at ss_hot, a 0.43 ns time constant inside the loop. Widening it to 24 um in four fingers brought ss_hot to 0.84%.
