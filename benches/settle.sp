@@ -6,8 +6,10 @@ First integrator settling after a half-scale input step, wide mode
 * input, then cycle A (input -0.357 V, code 7) takes x1 to about -0.27 V, cycle B
 * (+0.5 V, code 7) steps it to about +0.27 V and cycle C (-0.5 V, code 8) back.
 * The low phases of B and C are stretched to 60 ns to find the final values.
-vdd vdd 0 {vdd}
-vrefsrc vrefsrc 0 {vref}
+* Supplies ramp over the first 10 ns, because a DC operating point of the
+* floating switched-capacitor nodes fails at ss_cold.
+vdd vdd 0 pwl(0 0 10n {vdd})
+vrefsrc vrefsrc 0 pwl(0 0 10n {vref})
 rref vrefsrc vref 10
 iref vdd ibias 20u
 rbias vdd ibias 10meg
@@ -60,7 +62,7 @@ let x1 = v(x1p) - v(x1n)
 let half = v(p2)[0]*0 + 0.5*vecmax(v(p2))
 
 * rising step, cycle B
-meas tran tp2b when v(p2)=$&half rise=26
+meas tran tp2b when v(p2)=$&half rise=1 td=418n
 meas tran xinitb find x1 at=418.4375n
 meas tran xfinb find x1 at=477.4375n
 let t7 = tp2b + 7n
@@ -68,7 +70,7 @@ meas tran x7b find x1 at=$&t7
 let error_rise = 100*abs(x7b - xfinb)/abs(xfinb - xinitb)
 
 * falling step, cycle C
-meas tran tp2c when v(p2)=$&half rise=27
+meas tran tp2c when v(p2)=$&half rise=1 td=486n
 meas tran xinitc find x1 at=486.2500n
 meas tran xfinc find x1 at=545.2500n
 let t7 = tp2c + 7n

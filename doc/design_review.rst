@@ -57,9 +57,11 @@ second reading of the plan and were checked against the first-cut circuits.
      - The longest transistor runs could exceed the 30-minute limit of one
        run.
      - serious
-     - A 32-clock run was timed first, and loop_sine and loop_dc were sized
-       from it. The 544-clock record is a make target.
-     - doc/runtime.md, bench minutes
+     - A 32-clock run was timed first. It took 25 s a clock, five times the
+       estimate, so the records were cut to what the rows need and the
+       tolerances relaxed where x1 and x2 moved by under 1 mV. The runs still
+       take 60 to 80 minutes, not 20. The 544-clock record is a make target.
+     - doc/runtime.md, bench minutes; the 20-minute target is missed
    * - R7
      - With Cs1 equal to the DAC a full-scale input overloads the loop.
      - serious
@@ -117,13 +119,16 @@ second reading of the plan and were checked against the first-cut circuits.
      - At half scale the correct mean is exactly a DAC level, so a loop whose
        integrators are dead still passes the DC test at every corner.
      - serious
-     - loop_dc adds a window at 3/7 V, where the correct mean lies midway
-       between two levels, and prints the larger error.
-     - loop_dc error_fs
+     - A second whole-modulator run, loop_mid, holds the input at 3/7 V,
+       where the correct mean lies midway between two levels. A separate run
+       keeps each record short.
+     - own row dc_midlevel (loop_mid error_fs) at every corner
    * - C2
      - A single gain figure measured at zero output hides an OTA whose gain
        collapses inside the swing that the loop needs.
      - serious
      - gain_db is the lowest incremental gain over +-0.4 V differential
-       output. The model must also fail when x1 or x2 leaves that range.
-     - ota1 and ota2 benches; the model part comes with the model
+       output. The model must also fail when x1 or x2 leaves that range,
+       full-scale 2 MHz input included.
+     - ota1 and ota2 benches at every corner; the model part is on the pending
+       list until the model is built

@@ -72,6 +72,6 @@ xqb1p ql rb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xqb2p ql qh vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * output buffer
-xbufn q ql vss vss sg13_lv_nmos w=1u l=0.13u
-xbufp q ql vdd vdd sg13_lv_pmos w=2u l=0.13u
+xbufn q ql vss vss sg13_lv_nmos w=2u l=0.13u
+xbufp q ql vdd vdd sg13_lv_pmos w=4u l=0.13u
 .ends comparator

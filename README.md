@@ -17,7 +17,29 @@ The loop is the low-distortion feed-forward (CIFF) form, so both integrators car
 
 ## Results
 
-RESULTS_TABLE
+Figures come from two sets of runs, all on the transistor schematic (nothing is drawn or extracted yet, and the real-number model is not built yet):
+
+- Run A: `signoff run signoff/sdm.toml` on commit f35e7fb in a clean clone, stopped after the block benches had finished (the whole-modulator runs of that commit were not used).
+- Run B: `signoff sim signoff/sdm.toml BENCH --corner CORNER` on the tree of the commit that adds this table.
+
+| Figure | Limit | Result | Worst corner | Source | Run |
+|---|---|---|---|---|---|
+| SNDR, -3 dBFS sine, wide mode, tt | >= 60 dB | SINE_RESULT | tt only | transistors | B |
+| Power, wide mode, tt | <= 4 mW | 2.90 mW | tt only | transistors | B |
+| Power, narrow mode, tt | <= 1.2 mW | 1.08 mW | tt only | transistors | B |
+| First integrator settling error at 7 ns, half-scale step | <= 1% | 0.84% | ss_hot | schematic | B |
+| In-band noise, narrow mode, input referred (estimate) | <= 50 uV | 48.8 uV | ss_hot | schematic | A (B at ss_hot) |
+| ota1 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 50.9 dB | ss_hot, wide | schematic | A |
+| ota2 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 51.9 dB | ss_hot, wide | schematic | A |
+| ota1 phase margin, p1 and p2 networks | >= 60 deg | 73.1 deg | ff_hot, narrow | schematic | A |
+| ota2 phase margin, p1 and p2 networks | >= 60 deg | 76.4 deg | ff_hot, narrow | schematic | A |
+| ota1 input offset, sigma of 10 samples | stretch | 0.33 mV | tt | schematic | A |
+| Input switch resistance over the rail | <= 500 ohm | 470 ohm | ss_cold | schematic | B |
+| DWA bench failures, reset unknowns | 0, 0 | 0, 0 | RTL | Verilator, Icarus | B |
+| Wide-mode peak SNDR, narrow-mode dynamic range | >= 62 dB, >= 76 dB | not measured | | model, not built | |
+| Mean output error at half-scale DC | <= 0.02 FS | not measured | | transistors | |
+
+The whole-modulator DC runs are on the open list: at reltol 3e-3 the run at ff_hot stopped with 'timestep too small', and a 280-clock run takes over an hour. Every open item is listed in signoff/pending with its reason.
 
 ## Commands
 

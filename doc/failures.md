@@ -65,3 +65,11 @@ The first 32-clock run of the whole modulator took 944 s at tt (about 25 s a clo
 ## First integrator settling at ss_hot
 
 The settle bench read 2.4 to 2.6% at ss_hot against the 1% limit (0.4% at tt, 0.25% at ff_hot). The charge of Cs1 and the DAC, 29 Cu a side, passes through the p2e switch to the summing node, and its 8 um NMOS left about 190 ohm at ss_hot, a 0.43 ns time constant inside the loop. Widening it to 24 um in four fingers brought ss_hot to 0.84%.
+
+## Settle bench operating point at ss_cold
+
+The settle bench started from a DC operating point, which failed at ss_cold with 'timestep too small' on the vref node, so no figure came out. The supplies now ramp over the first 10 ns. The ramp added one p2 edge at power-up, which shifted the edge count of the measurement by a clock and read 99.9%, so each step's p2 edge is now found after a fixed time instead of by count. ss_cold then reads 0.16%.
+
+## Whole-modulator run at ff_hot stopped
+
+loop_dc at ff_hot stopped at 150 ns with 'timestep too small' at reltol 3e-3, while both integrators were still overloaded from power-up (x1p at the rail). The relaxed tolerance that saves a third of the run time is not safe at every corner. Not fixed: the tolerance that is safe everywhere makes the runs longer than CI can hold.

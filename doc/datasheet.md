@@ -1,0 +1,54 @@
+# Datasheet
+
+The modulator converts a differential baseband input into a 16-level thermometer code at the clock rate. It has two modes that share one set of capacitors and differ only in clock rate and OTA bias.
+
+## Conditions
+
+Unless a row says otherwise, figures are for vdd = 1.2 V, vref = 1.0 V, ibias = 20 uA, 27 C, typical process, a 100 ohm source on each input and 10 fF on each digital output. Corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C), with resistors and capacitors at their worst case at the slow corners and best case at the fast one.
+
+## Modes
+
+| Parameter | Wide mode | Narrow mode |
+|---|---|---|
+| mode pin | low | high |
+| Clock | 64 MHz | 25.6 MHz |
+| Signal band | 2 MHz | 200 kHz |
+| Oversampling ratio | 16 | 64 |
+| OTA currents (ota1, ota2) | 1.52 mA, 0.25 mA | 0.47 mA, 0.08 mA |
+
+## Parameters
+
+Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run A is `signoff run signoff/sdm.toml` on commit f35e7fb in a clean clone, stopped after the block benches. Run B is `signoff sim` of single benches on the tree of the commit that adds this datasheet. Typical values are at tt, wide mode where the mode is not fixed.
+
+| Parameter | Min | Typ | Max | Limit | Source and run |
+|---|---|---|---|---|---|
+| Power, wide mode | | 2.90 mW | | <= 4.0 mW | schematic, run B, tt |
+| Power, narrow mode | | 1.08 mW | | <= 1.2 mW | schematic, run B, tt |
+| SNDR, -3 dBFS sine at 750 kHz, wide mode | | SINE_RESULT | | >= 60 dB | transistors with the DWA in d_cosim, run B, tt |
+| Peak SNDR, wide mode, 2 MHz | | | | >= 62 dB | model, not built yet |
+| Dynamic range, narrow mode, 200 kHz | | | | >= 76 dB | model, not built yet |
+| Input-referred noise, narrow mode, 200 kHz (estimate) | 39.7 uV | 44.0 uV | 48.8 uV | <= 50 uV | schematic, runs A and B, all corners |
+| First integrator error 7 ns after a half-scale step, wide mode | 0.16% | 0.43% | 0.84% | <= 1% | schematic, runs A and B, all corners |
+| ota1 DC gain, lowest over +-0.4 V output, both modes | 50.9 dB | 58.8 dB | 62.9 dB | >= 50 dB | schematic, run A, all corners |
+| ota2 DC gain, lowest over +-0.4 V output, both modes | 51.9 dB | 59.8 dB | 65.0 dB | >= 50 dB | schematic, run A, all corners |
+| ota1 phase margin, p1 and p2 networks, both modes | 73.1 deg | 75.1 deg | 101.1 deg | >= 60 deg | schematic, run A, all corners |
+| ota2 phase margin, p1 and p2 networks, both modes | 76.4 deg | 81.1 deg | 92.8 deg | >= 60 deg | schematic, run A, all corners |
+| ota1 input offset, untrimmed, sigma of 10 samples | | 0.33 mV | | reported | schematic, run A, tt |
+| Input sampling switch resistance over 0 to vdd | 166 ohm | 240 ohm | 470 ohm | <= 500 ohm | schematic, run B, all corners |
+| Mean output error at half-scale DC | | | | <= 0.02 FS | transistors, open (run time) |
+
+## Loop
+
+The loop is the feed-forward second-order form with delaying integrators, x1[n+1] = x1[n] + (14/15) u[n] - v[n], x2[n+1] = x2[n] + x1[n], and v[n] the 16-level quantization of u[n] + 2 x1[n] + x2[n], all in units of the DAC's full scale (vref differential). Its noise transfer function is (1 - z^-1)^2. The unit capacitor Cu is a 7.2 um square cap_cmim of about 79 fF.
+
+| Capacitor | Units each side |
+|---|---|
+| Cs1, input sampling | 14 Cu |
+| DAC | 15 x 1 Cu |
+| Ci1 | 15 Cu |
+| Cs2, Ci2 | 2 Cu each |
+| adder u, x1, x2 | 2, 4, 2 Cu |
+
+## Timing
+
+The clock generator makes non-overlapping phases from the input clock. p1 (clock high) samples the input on Cs1 and x1 on Cs2. p2 (clock low) integrates and drives the DAC. At each rising clock edge the 15 comparators decide on the adder's sum node. clkd, about 2.4 ns after the edge at tt, registers the code in the DWA, and p1r, which starts after clkd, resets the adder and precharges the comparators. The thermometer output t is the registered code, so it always equals what the DAC used.
