@@ -24,7 +24,7 @@ Figures come from two sets of runs, all on the transistor schematic (nothing is 
 
 | Figure | Limit | Result | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS sine, wide mode, tt | >= 60 dB | SINE_RESULT | tt only | transistors | B |
+| SNDR, -3 dBFS sine, wide mode, tt | >= 60 dB | 65.7 dB (x1 and x2 peaks 0.12 V and 0.18 V) | tt only | transistors | B* |
 | Power, wide mode, tt | <= 4 mW | 2.90 mW | tt only | transistors | B |
 | Power, narrow mode, tt | <= 1.2 mW | 1.08 mW | tt only | transistors | B |
 | First integrator settling error at 7 ns, half-scale step | <= 1% | 0.84% | ss_hot | schematic | B |
@@ -37,9 +37,10 @@ Figures come from two sets of runs, all on the transistor schematic (nothing is 
 | Input switch resistance over the rail | <= 500 ohm | 470 ohm | ss_cold | schematic | B |
 | DWA bench failures, reset unknowns | 0, 0 | 0, 0 | RTL | Verilator, Icarus | B |
 | Wide-mode peak SNDR, narrow-mode dynamic range | >= 62 dB, >= 76 dB | not measured | | model, not built | |
-| Mean output error at half-scale DC | <= 0.02 FS | not measured | | transistors | |
+| Mean output error at half-scale DC, tt, ss_cold, ss_hot | <= 0.02 FS | 0.0011 FS | ss_hot | transistors | A* |
+| Integrator output common mode against vcmo, same runs | <= 25 mV | 7.7 mV | ss_cold | transistors | A* |
 
-The whole-modulator DC runs are on the open list: at reltol 3e-3 the run at ff_hot stopped with 'timestep too small', and a 280-clock run takes over an hour. Every open item is listed in signoff/pending with its reason.
+B* is loop_sine run by `signoff sim` on commit aba621a, whose ladder taps were 14 mV apart where the ladder of this commit has 12.2 mV. It took 85 minutes on a loaded machine. A* marks the loop_dc runs of run A, which were left to finish after the signoff process was stopped (about 95 minutes each on a loaded machine), with loop_dc_post.py run on their records by hand. They used the comparator and ladder of commit f35e7fb. The run at ff_hot stopped at 150 ns with 'timestep too small', so the DC rows stay on the open list, and a 280-clock run takes longer than CI can hold. Every open item is listed in signoff/pending with its reason.
 
 ## Commands
 

@@ -24,7 +24,7 @@ Each figure names where it comes from: the transistor schematic (no layout is dr
 |---|---|---|---|---|---|
 | Power, wide mode | | 2.90 mW | | <= 4.0 mW | schematic, run B, tt |
 | Power, narrow mode | | 1.08 mW | | <= 1.2 mW | schematic, run B, tt |
-| SNDR, -3 dBFS sine at 750 kHz, wide mode | | SINE_RESULT | | >= 60 dB | transistors with the DWA in d_cosim, run B, tt |
+| SNDR, -3 dBFS sine at 750 kHz, wide mode | | 65.7 dB | | >= 60 dB | transistors with the DWA in d_cosim, run B, tt |
 | Peak SNDR, wide mode, 2 MHz | | | | >= 62 dB | model, not built yet |
 | Dynamic range, narrow mode, 200 kHz | | | | >= 76 dB | model, not built yet |
 | Input-referred noise, narrow mode, 200 kHz (estimate) | 39.7 uV | 44.0 uV | 48.8 uV | <= 50 uV | schematic, runs A and B, all corners |
@@ -35,7 +35,8 @@ Each figure names where it comes from: the transistor schematic (no layout is dr
 | ota2 phase margin, p1 and p2 networks, both modes | 76.4 deg | 81.1 deg | 92.8 deg | >= 60 deg | schematic, run A, all corners |
 | ota1 input offset, untrimmed, sigma of 10 samples | | 0.33 mV | | reported | schematic, run A, tt |
 | Input sampling switch resistance over 0 to vdd | 166 ohm | 240 ohm | 470 ohm | <= 500 ohm | schematic, run B, all corners |
-| Mean output error at half-scale DC | | | | <= 0.02 FS | transistors, open (run time) |
+| Mean output error at half-scale DC | 0 FS | 0 FS | 0.0011 FS | <= 0.02 FS | transistors, loop_dc of run A at tt, ss_cold and ss_hot (ff_hot stopped), post script run by hand |
+| Integrator output common mode against vcmo | 2.9 mV | 2.9 mV | 7.7 mV | <= 25 mV | same runs |
 
 ## Loop
 

@@ -24,14 +24,14 @@ The same deck was cut to 200 ns (6.4 clocks after the ramp) to compare settings.
 | reltol 3e-3, trtol 20 | 106 s | 1,916 | 0.4 mV |
 | reltol 5e-3, trtol 20 | stopped | | 'timestep too small' after 4 clocks |
 
-loop_sine runs at reltol 2e-3 and the DC benches at 3e-3, both with trtol 20, device bypass and trapezoidal integration.
+The whole-modulator benches run at reltol 3e-3 and trtol 20, with device bypass and trapezoidal integration.
 
 ## Record lengths
 
 | Bench | Clocks | Expected time | minutes |
 |---|---|---|---|
-| loop_sine | 288 (32 dropped, 256 kept) | about 75 min | 90 |
-| loop_dc | 280 (24 dropped, 256 averaged) | about 65 min | 90 |
+| loop_sine | 280 (24 dropped, 256 kept) | 85 min measured on a loaded machine | 110 |
+| loop_dc | 280 (24 dropped, 256 averaged) | about 95 min measured on a loaded machine | 60, so it times out and its rows stay open |
 | loop_mid | 88 (24 dropped, 64 averaged) | about 20 min | 40 |
 
 These miss the 20 minutes a bench that the plan set. The 544-clock record would take about 2.5 hours and is not run.
