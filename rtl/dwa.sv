@@ -3,13 +3,17 @@
 // (so a bubble still gives the right level) and selects that many units as one
 // run starting at the pointer, wrapping from unit 14 to unit 0. The pointer then
 // moves on by the same count, so every unit is used equally often over time.
+// rst_int is rst_n registered on the same edge. It releases the integrator
+// resets at the edge that registers the first code after reset, which the
+// comparators decided with both integrators still at zero.
 
 module dwa (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [14:0] raw,
     output logic [14:0] therm,
-    output logic [14:0] sel
+    output logic [14:0] sel,
+    output logic        rst_int
 );
 
     logic [3:0]  count;
@@ -31,6 +35,9 @@ module dwa (
 
     // next pointer
     assign sum = {1'b0, pointer} + {1'b0, count};
+
+    always_ff @(posedge clk)
+        rst_int <= rst_n;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin

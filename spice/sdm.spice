@@ -6,8 +6,8 @@ xbias vdd vss ibias mode vbp vbpc vbnc vbn vcmi vcmo bias
 xclk vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1r p1rb clkq clkd clkgen
 
 * loop filter
-xint1 vdd vss vref inp inn x1p x1n sum1p sum1n cmfb1 vcmi vcmo s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 vbp vbpc vbnc vbn p1 p1b p1e p1eb p2 p2b p2e p2eb int1
-xint2 vdd vss x1p x1n x2p x2n vcmi vcmo vbp vbpc vbnc vbn p1 p1b p1e p1eb p2 p2b p2e p2eb int2
+xint1 vdd vss vref inp inn x1p x1n sum1p sum1n cmfb1 vcmi vcmo rst rstb sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 vbp vbpc vbnc vbn p1 p1b p1e p1eb p2 p2b p2e p2eb int1
+xint2 vdd vss x1p x1n x2p x2n vcmi vcmo rst rstb vbp vbpc vbnc vbn p1 p1b p1e p1eb p2 p2b p2e p2eb int2
 
 * feed-forward adder and flash
 xadd vdd vss inp inn x1p x1n x2p x2n sump sumn mid vcmo p2 p2b p1r p1rb adder
@@ -19,10 +19,9 @@ xflash vdd vss vref sump sumn clkq mid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12
 .model dwa_out dac_bridge out_low=0 out_high={vdd} out_undef=0.6 t_rise=100p t_fall=100p
 .model dwa_logic d_cosim simulation="$ROOT/build/dwa_cosim.so" delay=100p
 abin [rst_n clkd d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] [drst dclk dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] dwa_in
-adwa [drst dclk dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0] dwa_logic
-about [dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0] [ta14 ta13 ta12 ta11 ta10 ta9 ta8 ta7 ta6 ta5 ta4 ta3 ta2 ta1 ta0 sa14 sa13 sa12 sa11 sa10 sa9 sa8 sa7 sa6 sa5 sa4 sa3 sa2 sa1 sa0] dwa_out
-xsdrv vdd vss sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 dacdrv
-xtdrv vdd vss ta0 ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8 ta9 ta10 ta11 ta12 ta13 ta14 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 dacdrv
+adwa [drst dclk dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [drsti dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0] dwa_logic
+about [drsti dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 ds14 ds13 ds12 ds11 ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0] [rst_int t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0] dwa_out
+xdrv vdd vss s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 rst_int sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 sb8 sb9 sb10 sb11 sb12 sb13 sb14 rst rstb dacdrv
 
 * reference decoupling, 20 pF
 xdec0 vref vss cap_cmim w=58u l=58u
@@ -31,6 +30,21 @@ xdec2 vref vss cap_cmim w=58u l=58u
 xdec3 vref vss cap_cmim w=58u l=58u
 
 * wire loads
+xwsb0 sb0 vss cparasitic c=20f
+xwsb1 sb1 vss cparasitic c=20f
+xwsb2 sb2 vss cparasitic c=20f
+xwsb3 sb3 vss cparasitic c=20f
+xwsb4 sb4 vss cparasitic c=20f
+xwsb5 sb5 vss cparasitic c=20f
+xwsb6 sb6 vss cparasitic c=20f
+xwsb7 sb7 vss cparasitic c=20f
+xwsb8 sb8 vss cparasitic c=20f
+xwsb9 sb9 vss cparasitic c=20f
+xwsb10 sb10 vss cparasitic c=20f
+xwsb11 sb11 vss cparasitic c=20f
+xwsb12 sb12 vss cparasitic c=20f
+xwsb13 sb13 vss cparasitic c=20f
+xwsb14 sb14 vss cparasitic c=20f
 xwx1p x1p vss cparasitic c=40f
 xwx1n x1n vss cparasitic c=40f
 xwx2p x2p vss cparasitic c=30f

@@ -7,21 +7,23 @@ module dwa_reset_tb;
     logic [14:0] raw = 'x;
     logic [14:0] therm;
     logic [14:0] sel;
+    logic        rst_int;
     integer      unknowns = 0;
 
     dwa dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .raw   (raw),
-        .therm (therm),
-        .sel   (sel)
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .raw     (raw),
+        .therm   (therm),
+        .sel     (sel),
+        .rst_int (rst_int)
     );
 
     always #5 clk = ~clk;
 
-    function automatic integer unknown_bits(input logic [29:0] value);
+    function automatic integer unknown_bits(input logic [30:0] value);
         integer n = 0;
-        for (int i = 0; i < 30; i++)
+        for (int i = 0; i < 31; i++)
             if (value[i] === 1'bx || value[i] === 1'bz)
                 n = n + 1;
         return n;
@@ -32,7 +34,7 @@ module dwa_reset_tb;
         repeat (4) begin
             @(posedge clk);
             #1;
-            unknowns = unknowns + unknown_bits({therm, sel});
+            unknowns = unknowns + unknown_bits({rst_int, therm, sel});
         end
 
         // released, so the pointer must be known from here on
@@ -41,7 +43,7 @@ module dwa_reset_tb;
             raw = 15'((32'd1 << level) - 1);
             @(posedge clk);
             #1;
-            unknowns = unknowns + unknown_bits({therm, sel});
+            unknowns = unknowns + unknown_bits({rst_int, therm, sel});
         end
 
         $display("reset_unknowns = %0d", unknowns);

@@ -7,13 +7,15 @@ module dwa_tb;
     logic [14:0] raw = '0;
     logic [14:0] therm;
     logic [14:0] sel;
+    logic        rst_int;
 
     dwa dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .raw   (raw),
-        .therm (therm),
-        .sel   (sel)
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .raw     (raw),
+        .therm   (therm),
+        .sel     (sel),
+        .rst_int (rst_int)
     );
 
     initial begin
@@ -87,6 +89,7 @@ module dwa_tb;
         @(posedge clk);
         #1;
         clock_count++;
+        check(rst_int == !reset, "rst_int is rst_n of the same edge");
 
         if (reset) begin
             check(therm == '0 && sel == '0, "reset clears therm and sel");

@@ -10,14 +10,14 @@
 abridge_in [rst_n clk raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0]
 + [d_rst_n d_clk d_raw14 d_raw13 d_raw12 d_raw11 d_raw10 d_raw9 d_raw8 d_raw7 d_raw6 d_raw5 d_raw4 d_raw3 d_raw2 d_raw1 d_raw0] dwa_in
 
-* d_cosim takes each vector MSB first, din = {rst_n, clk, raw} and dout = {therm, sel}
+* d_cosim takes each vector MSB first, din = {rst_n, clk, raw} and dout = {rst_int, therm, sel}
 adwa [d_rst_n d_clk d_raw14 d_raw13 d_raw12 d_raw11 d_raw10 d_raw9 d_raw8 d_raw7 d_raw6 d_raw5 d_raw4 d_raw3 d_raw2 d_raw1 d_raw0]
-+ [d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
++ [d_rst_int d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 +  d_s14 d_s13 d_s12 d_s11 d_s10 d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] dwa_model
 
-abridge_out [d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
+abridge_out [d_rst_int d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 +  d_s14 d_s13 d_s12 d_s11 d_s10 d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0]
-+ [t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ [rst_int t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 +  s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0] dwa_out
 
 * clock and reset, rising edges at 10 ns + 20 ns k
@@ -63,6 +63,7 @@ end
 compose at values 19n 39n 59n 79n 99n 119n 139n 159n
 compose therm_expected values 0 7 31 511 43 32767 0 1
 compose sel_expected values 0 7 248 32515 60 32767 0 64
+compose rst_int_expected values 0 1 1 1 1 1 1 1
 
 let errors = 0
 let k = 0
@@ -70,12 +71,17 @@ while k < length(at)
   let now = at[k]
   let therm_seen = -1
   let sel_seen = -1
+  let rst_int_seen = -1
   meas tran therm_seen find tcode at=$&now
   meas tran sel_seen find scode at=$&now
+  meas tran rst_int_seen find v(rst_int) at=$&now
   if abs(therm_seen - therm_expected[k]) gt 0.5
     let errors = errors + 1
   end
   if abs(sel_seen - sel_expected[k]) gt 0.5
+    let errors = errors + 1
+  end
+  if abs(rst_int_seen/vdd - rst_int_expected[k]) gt 0.5
     let errors = errors + 1
   end
   let k = k + 1

@@ -1,0 +1,51 @@
+Whole modulator, reset released late in p1 and in the middle of p2
+.include benches/sdm_fixture.spice
+.include spice/int2.spice
+.include spice/flash.spice
+.include spice/sdm.spice
+
+.option bypass=1 method=trap reltol=3e-3
+
+* Half-scale DC, so the DAC's -1 while the logic is in reset would step x1 by
+* about 1.5 V if the integrators were let go before the first code.
+.param narrow=0 fclk=64e6 tramp=100n
+.param u=0.5
+.param trst=168.75n
+
+vsrcp srcp 0 {0.6+u/2}
+vsrcn srcn 0 {0.6-u/2}
+rinp srcp inp 100
+rinn srcn inn 100
+
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(rst_n)
+
+.control
+set xtrtol=7
+
+* release late in p1, 0.4 of a period after the rising edge at 162.5 ns
+tran 0.5n 330n
+let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
+let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
+meas tran x1_late_p1 max x1 from=150n to=330n
+meas tran x2_late_p1 max x2 from=150n to=330n
+let swing_v = x1_late_p1
+if x2_late_p1 > swing_v
+  let swing_v = x2_late_p1
+end
+print swing_v
+
+* release in the middle of p2, 0.75 of a period after that edge
+alterparam trst=174.22n
+reset
+tran 0.5n 330n
+let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
+let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
+meas tran x1_mid_p2 max x1 from=150n to=330n
+meas tran x2_mid_p2 max x2 from=150n to=330n
+let swing_v = x1_mid_p2
+if x2_mid_p2 > swing_v
+  let swing_v = x2_mid_p2
+end
+print swing_v
+.endc
+.end
