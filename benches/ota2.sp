@@ -1,4 +1,5 @@
 Second OTA in its own integrator: gain, loop phase margins
+.include spice/int2_network.spice
 .param narrow=0
 .param tclk={15.625n + narrow*23.4375n}
 .csparam tc={tclk}
@@ -17,7 +18,7 @@ rclk clksrc clk 50
 * input around 0.6 V, 100 ohm each side
 * Zero for 4 clocks, then 100 mV differential, so x2 climbs 0.1 V a clock
 * from -0.55 V to +0.45 V. The step lands late in p2, while the bottom plates
-* are shorted.
+* are on vcmo.
 vcm cm 0 0.6
 vsrcp srcp cm dc 0 pwl(0 0 {3.75*tclk} 0 {3.75*tclk+100p} 50m)
 vsrcn srcn cm dc 0 pwl(0 0 {3.75*tclk} 0 {3.75*tclk+100p} -50m)
@@ -27,28 +28,14 @@ rinn srcn inn 100
 xbias vdd 0 ibias mode vbp vbpc vbnc vbn vcmi vcmo bias
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1r p1rb clkq clkd clkgen
 
-* sampling, Cs2 = 2 Cu
-xcsp topp botp cap_cmim w=7.2u l=7.2u m=2
-xcsn topn botn cap_cmim w=7.2u l=7.2u m=2
-xbinp inp botp p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
-xbinn inn botn p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
-xbsh botp botn p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u
-xtcp topp p1e vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xtcn topn p1e vcmi 0 sg13_lv_nmos w=1u l=0.13u
-xtsp topp p2e sump 0 sg13_lv_nmos w=2u l=0.13u
-xtsn topn p2e sumn 0 sg13_lv_nmos w=2u l=0.13u
-
-* integrating caps, Ci2 = 2 Cu
-xcip sump x2p cap_cmim w=7.2u l=7.2u m=2
-xcin sumn x2n cap_cmim w=7.2u l=7.2u m=2
-
-* device under test, loop probes between its outputs and the network
+* integrator network with the device under test outside it, loop probes
+* between the OTA's outputs and the network
+xnet vdd 0 inp inn x2p x2n sump sumn cmfb vcmi vcmo 0 vdd vbn p1 p1b p1e p1eb p2 p2b p2e p2eb int2_network
 xdut vdd 0 sumn sump op on cmfb vbp vbpc vbnc vbn ota2
 vprp op x2p dc 0 ac 0
 vprn on x2n dc 0 ac 0 180
 iprp 0 x2p dc 0 ac 0
 iprn 0 x2n dc 0 ac 0 180
-xcm vdd 0 x2p x2n cmfb vcmo vbn p1 p1b p2 p2b cmfb
 
 * load: the adder's x2 branch, one unit of 2 Cu, tracks x2 in p2
 xlap x2p adp p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u
@@ -57,12 +44,6 @@ xlrp adp vcmo p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
 xlrn adn vcmo p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
 xcap adp 0 cap_cmim w=7.2u l=7.2u m=2
 xcan adn 0 cap_cmim w=7.2u l=7.2u m=2
-
-* wire loads
-xwsp sump 0 cparasitic c=10f
-xwsn sumn 0 cparasitic c=10f
-xwop x2p 0 cparasitic c=20f
-xwon x2n 0 cparasitic c=20f
 
 * DC paths for the operating points
 * The summing nodes see 100 Mohm to a source near vcmi and 100 Mohm across Ci,
@@ -80,8 +61,6 @@ rfbn sumn x2n 100meg
 rcmp x2p cmfb 100meg
 rcmn x2n cmfb 100meg
 rcmt cmfb bcm 100meg
-rbbp botp cm 100meg
-rbbn botn cm 100meg
 
 .tran 0.1n {14*tclk} 0 0.2n
 
@@ -133,20 +112,23 @@ end
 let gain_db = db(gmin)
 print gain_db
 
-* states to reproduce, end of p1 and end of p2 of the clock nearest zero
+* states to reproduce, averaged over the last nanosecond of p1 and of p2 of
+* the clock nearest zero output
 let vddv = v(vdd)[0]
 let t1 = (kz + 4.5)*tc - 0.1n
 let t2 = (kz + 5)*tc - 0.1n
-meas tran op1 find v(op) at=$&t1
-meas tran on1 find v(on) at=$&t1
-meas tran sp1 find v(sump) at=$&t1
-meas tran sn1 find v(sumn) at=$&t1
-meas tran cm1 find v(cmfb) at=$&t1
-meas tran op2 find v(op) at=$&t2
-meas tran on2 find v(on) at=$&t2
-meas tran sp2 find v(sump) at=$&t2
-meas tran sn2 find v(sumn) at=$&t2
-meas tran cm2 find v(cmfb) at=$&t2
+let t1a = t1 - 1n
+let t2a = t2 - 1n
+meas tran op1 avg v(op) from=$&t1a to=$&t1
+meas tran on1 avg v(on) from=$&t1a to=$&t1
+meas tran sp1 avg v(sump) from=$&t1a to=$&t1
+meas tran sn1 avg v(sumn) from=$&t1a to=$&t1
+meas tran cm1 avg v(cmfb) from=$&t1a to=$&t1
+meas tran op2 avg v(op) from=$&t2a to=$&t2
+meas tran on2 avg v(on) from=$&t2a to=$&t2
+meas tran sp2 avg v(sump) from=$&t2a to=$&t2
+meas tran sn2 avg v(sumn) from=$&t2a to=$&t2
+meas tran cm2 avg v(cmfb) from=$&t2a to=$&t2
 setplot const
 let vop = vector(2)
 let von = vector(2)
@@ -166,6 +148,7 @@ let vcf[0] = tran1.cm1
 let vcf[1] = tran1.cm2
 let clkdc[0] = tran1.vddv
 let clkdc[1] = 0
+echo summing nodes, p1 and p2: $&vsp $&vsn V
 
 * p1 network (Ci alone across the OTA), then p2 (Cs2, Ci and the adder load)
 * The sources are set from the settled transient and the DC paths drop to 1 to
@@ -173,6 +156,9 @@ let clkdc[1] = 0
 * mode, because the control node is not quite at rest at the end of p1.
 * Loop gain by Tian's probe, T = (Tv Ti - 1)/(Tv + Ti + 2), from a differential
 * voltage injection and a differential current injection.
+* Every result is preset to a failing value, because a failed op, ac or meas
+* leaves the previous one in place. A network whose operating point is off the
+* transient prints a phase margin of zero.
 save all
 alter rbsp = 1meg
 alter rbsn = 1meg
@@ -181,13 +167,16 @@ alter rfbn = 1meg
 alter rcmp = 10meg
 alter rcmn = 10meg
 alter rcmt = 10meg
-alter rbbp = 1meg
-alter rbbn = 1meg
 let ph = 0
 let b = 0
-let err = 0
+let err = 1
+let pm_deg = 0
+let gbw_mhz = 0
 while ph < 2
   setplot const
+  let err = 1
+  let pm_deg = 0
+  let gbw_mhz = 0
   let b = clkdc[ph]
   alter vclksrc dc = $&b
   let b = 2*vsp[ph] - vop[ph]
@@ -203,7 +192,7 @@ while ph < 2
   let e1 = max(abs(v(op) - vop[ph]), abs(v(on) - von[ph]))
   let e2 = max(abs(v(sump) - vsp[ph]), abs(v(sumn) - vsn[ph]))
   let const.err = max(e1, e2)
-  echo op against transient, phase $&ph: $&err V
+  echo op against transient, phase $&ph: $&const.err V
 
   alter vprp acmag = 1
   alter vprn acmag = 1
@@ -217,6 +206,8 @@ while ph < 2
   alter iprp acmag = 1
   alter iprn acmag = 1
   ac dec 20 1meg 20g
+  let fu = 0
+  let pu = -180
   let id = i(vprp) - i(vprn)
   let ti = -id/(id + 2)
   let tl = ({$vrun}.tv*ti - 1)/({$vrun}.tv + ti + 2)
@@ -224,17 +215,17 @@ while ph < 2
   let tph = 180/pi*cph(tl)
   meas ac fu when tdb=0 fall=1
   meas ac pu find tph when tdb=0 fall=1
-  if err < 0.005
-    let pm_deg = 180 + pu
-    print pm_deg
-    if ph = 1
-      let gbw_mhz = fu/1e6
-      print gbw_mhz
-    end
+  if const.err < 0.005
+    let const.pm_deg = 180 + pu
+    let const.gbw_mhz = fu/1e6
   else
-    echo operating point off the transient, no phase margin
+    echo operating point off the transient
   end
   setplot const
+  print pm_deg
+  if ph = 1
+    print gbw_mhz
+  end
   let ph = ph + 1
 end
 .endc

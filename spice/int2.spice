@@ -1,38 +1,5 @@
 * Second integrator
-.subckt int2 vdd vss inp inn outp outn vcmi vcmo vbp vbpc vbnc vbn p1 p1b p1e p1eb p2 p2b p2e p2eb
-
-* sampling and integrating caps, 2 Cu each
-xcsp0 topp botp cap_cmim w=7.2u l=7.2u
-xcsp1 topp botp cap_cmim w=7.2u l=7.2u
-xcsn0 topn botn cap_cmim w=7.2u l=7.2u
-xcsn1 topn botn cap_cmim w=7.2u l=7.2u
-xcip0 sump outp cap_cmim w=7.2u l=7.2u
-xcip1 sump outp cap_cmim w=7.2u l=7.2u
-xcin0 sumn outn cap_cmim w=7.2u l=7.2u
-xcin1 sumn outn cap_cmim w=7.2u l=7.2u
-
-* bottom plates
-* In p2 the bottoms go to vcmo rather than to each other. A floating pair of
-* bottoms leaves the summing nodes' common mode with nothing to hold it, since
-* this integrator has no DAC.
-xinp inp botp p1 p1b vdd vss tgate wn=5u wp=10u l=0.3u ngp=2
-xinn inn botn p1 p1b vdd vss tgate wn=5u wp=10u l=0.3u ngp=2
-xshp botp vcmo p2 p2b vdd vss tgate wn=5u wp=10u l=0.3u ngp=2
-xshn botn vcmo p2 p2b vdd vss tgate wn=5u wp=10u l=0.3u ngp=2
-
-* top plates near vcmi
-xtcp topp p1e vcmi vss sg13_lv_nmos w=1u l=0.13u
-xtcn topn p1e vcmi vss sg13_lv_nmos w=1u l=0.13u
-xtsp topp p2e sump vss sg13_lv_nmos w=2u l=0.13u
-xtsn topn p2e sumn vss sg13_lv_nmos w=2u l=0.13u
-
-* amplifier and common-mode loop
+.subckt int2 vdd vss inp inn outp outn vcmi vcmo rst rstb vbp vbpc vbnc vbn p1 p1b p1e p1eb p2 p2b p2e p2eb
+xnet vdd vss inp inn outp outn sump sumn cmfb vcmi vcmo rst rstb vbn p1 p1b p1e p1eb p2 p2b p2e p2eb int2_network
 xota vdd vss sumn sump outp outn cmfb vbp vbpc vbnc vbn ota2
-xcmfb vdd vss outp outn cmfb vcmo vbn p1 p1b p2 p2b cmfb
-
-* wire loads
-xwop outp vss cparasitic c=20f
-xwon outn vss cparasitic c=20f
-xwsp sump vss cparasitic c=10f
-xwsn sumn vss cparasitic c=10f
 .ends int2
