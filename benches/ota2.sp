@@ -62,54 +62,76 @@ rcmp x2p cmfb 100meg
 rcmn x2n cmfb 100meg
 rcmt cmfb bcm 100meg
 
-.tran 0.1n {14*tclk} 0 0.2n
+.tran 0.1n {14.5*tclk} 0 0.2n
 
 .control
 set num_threads=1
 save op on sump sumn cmfb vdd
 run
 
-* settled p2 states, just before each clock edge
-* The first follows a clock without an input step and settles differently,
-* so it is left out.
+* states at the end of each p2 and of the p1 after it
+* The first p2 follows a clock without an input step and settles differently,
+* so it is left out. At the slow corners p2 ends before the loop has settled,
+* and the residue can move the p2 reading either way, so the p1 states, where
+* the same charge has settled on Ci alone, are read as well.
 let nst = 10
-let vo = vector(nst)
-let vi = vector(nst)
+let vo2 = vector(nst)
+let vi2 = vector(nst)
+let vo1 = vector(nst)
+let vi1 = vector(nst)
 let k = 0
 while k < nst
   let t2 = (k + 5)*tc - 0.1n
+  let t1 = (k + 5.5)*tc - 0.1n
   meas tran mop find v(op) at=$&t2
   meas tran mon find v(on) at=$&t2
   meas tran msp find v(sump) at=$&t2
   meas tran msn find v(sumn) at=$&t2
-  let vo[k] = mop - mon
-  let vi[k] = msn - msp
+  let vo2[k] = mop - mon
+  let vi2[k] = msn - msp
+  unlet mop mon msp msn
+  meas tran mop find v(op) at=$&t1
+  meas tran mon find v(on) at=$&t1
+  meas tran msp find v(sump) at=$&t1
+  meas tran msn find v(sumn) at=$&t1
+  let vo1[k] = mop - mon
+  let vi1[k] = msn - msp
   unlet mop mon msp msn
   let k = k + 1
 end
 
-* lowest incremental gain over +-0.4 V, and the clock nearest zero output
-let gmin = 1e9
+* lowest incremental gain over +-0.4 V in either set, and the clock nearest
+* zero output
+let gmin1 = 1e9
+let gmin2 = 1e9
 let kz = 0
 let k = 0
 while k < nst - 1
-  let dvo = vo[k+1] - vo[k]
-  let dvi = vi[k+1] - vi[k]
-  let mid = (vo[k+1] + vo[k])/2
+  let mid = (vo2[k+1] + vo2[k])/2
   if abs(mid) <= 0.4
-    let g = abs(dvo/dvi)
-    if g < gmin
-      let gmin = g
+    let g = abs((vo2[k+1] - vo2[k])/(vi2[k+1] - vi2[k]))
+    if g < gmin2
+      let gmin2 = g
     end
   end
-  if vo[k] <= 0
-    if vo[k+1] > 0
+  let mid = (vo1[k+1] + vo1[k])/2
+  if abs(mid) <= 0.4
+    let g = abs((vo1[k+1] - vo1[k])/(vi1[k+1] - vi1[k]))
+    if g < gmin1
+      let gmin1 = g
+    end
+  end
+  if vo2[k] <= 0
+    if vo2[k+1] > 0
       let kz = k
     end
   end
   let k = k + 1
 end
-let gain_db = db(gmin)
+let gain_p1_db = db(gmin1)
+let gain_p2_db = db(gmin2)
+let gain_db = db(min(gmin1, gmin2))
+print gain_p1_db gain_p2_db
 print gain_db
 
 * states to reproduce, averaged over the last nanosecond of p1 and of p2 of

@@ -1,20 +1,22 @@
-* Second integrator OTA: ota1's circuit at about a sixth of its current
+* Second integrator OTA: ota1's circuit, scaled down
 .subckt ota2 vdd vss inp inn outp outn cmfb vbp vbpc vbnc vbn
 
-* tail, 125 uA
-xtail tail vbp vdd vdd sg13_lv_pmos w=62.5u l=0.5u ng=10 $ 6.25x the bias replica, 2 uA/um
+* tail, 187.5 uA
+* Sized for the settling of p2 at ss_hot rather than for DC gain. At 125 uA the
+* loop still carried about 1 mV of residue at the end of p2 in wide mode.
+xtail tail vbp vdd vdd sg13_lv_pmos w=93.75u l=0.5u ng=15 $ 9.4x the bias replica, 2 uA/um
 
 * input pair
 * Small, because its gate loads Ci2 = Cs2 = 2 Cu. Its flicker noise is shaped
 * by the first integrator.
-xinp foldn inp tail tail sg13_lv_pmos w=40u l=0.2u ng=8 $ 1 mS at tt, about 70 fF
-xinn foldp inn tail tail sg13_lv_pmos w=40u l=0.2u ng=8
+xinp foldn inp tail tail sg13_lv_pmos w=60u l=0.2u ng=12 $ 1.6 uA/um, keeps Vsg low for the input common mode
+xinn foldp inn tail tail sg13_lv_pmos w=60u l=0.2u ng=12
 
-* NMOS sinks, 102.5 uA a side, half on vbn and half on the common-mode loop
-xsbp foldp vbn vss vss sg13_lv_nmos w=22.8u l=1u ng=4 $ 2.25 uA/um like the bias replica
-xscp foldp cmfb vss vss sg13_lv_nmos w=22.8u l=1u ng=4
-xsbn foldn vbn vss vss sg13_lv_nmos w=22.8u l=1u ng=4
-xscn foldn cmfb vss vss sg13_lv_nmos w=22.8u l=1u ng=4
+* NMOS sinks, 134 uA a side, half on vbn and half on the common-mode loop
+xsbp foldp vbn vss vss sg13_lv_nmos w=29.7u l=1u ng=5 $ 2.25 uA/um like the bias replica
+xscp foldp cmfb vss vss sg13_lv_nmos w=29.7u l=1u ng=5
+xsbn foldn vbn vss vss sg13_lv_nmos w=29.7u l=1u ng=5
+xscn foldn cmfb vss vss sg13_lv_nmos w=29.7u l=1u ng=5
 
 * NMOS cascodes, gates driven by the boosters
 xncp outp gp foldp vss sg13_lv_nmos w=6u l=0.2u $ 6.7 uA/um as in ota1
