@@ -102,13 +102,21 @@ end
 
 * lowest incremental gain over +-0.4 V in either set, and the clock nearest
 * zero output
+* A ramp that does not reach both ends of the range reads as 0 dB, so that a
+* dead integrator cannot pass with no step in range.
 let gmin1 = 1e9
 let gmin2 = 1e9
+let lo1 = 1
+let hi1 = -1
+let lo2 = 1
+let hi2 = -1
 let kz = 0
 let k = 0
 while k < nst - 1
   let mid = (vo2[k+1] + vo2[k])/2
   if abs(mid) <= 0.4
+    let lo2 = min(lo2, mid)
+    let hi2 = max(hi2, mid)
     let g = abs((vo2[k+1] - vo2[k])/(vi2[k+1] - vi2[k]))
     if g < gmin2
       let gmin2 = g
@@ -116,6 +124,8 @@ while k < nst - 1
   end
   let mid = (vo1[k+1] + vo1[k])/2
   if abs(mid) <= 0.4
+    let lo1 = min(lo1, mid)
+    let hi1 = max(hi1, mid)
     let g = abs((vo1[k+1] - vo1[k])/(vi1[k+1] - vi1[k]))
     if g < gmin1
       let gmin1 = g
@@ -127,6 +137,12 @@ while k < nst - 1
     end
   end
   let k = k + 1
+end
+if lo1 > -0.35 or hi1 < 0.35
+  let gmin1 = 1
+end
+if lo2 > -0.35 or hi2 < 0.35
+  let gmin2 = 1
 end
 let gain_p1_db = db(gmin1)
 let gain_p2_db = db(gmin2)
