@@ -138,10 +138,10 @@ while k < nst - 1
   end
   let k = k + 1
 end
-if lo1 > -0.35 or hi1 < 0.35
+if lo1 > -0.3 or hi1 < 0.3
   let gmin1 = 1
 end
-if lo2 > -0.35 or hi2 < 0.35
+if lo2 > -0.3 or hi2 < 0.3
   let gmin2 = 1
 end
 let gain_p1_db = db(gmin1)
