@@ -1,6 +1,13 @@
 Flash quantizer on its ladder, adder and clock generator: thresholds, offset and delay
 .include spice/flash.spice
 
+* Gear at reltol 1e-3 with a 1 ns step cap decided every code and put the
+* middle and top trip points within 4% of a level of a reltol 1e-4 run with a
+* 0.2 ns cap, at a quarter of its run time. Reltol 2e-3 moved the middle trip
+* point by 14% of a level. Trapezoidal steps flip latched comparators within a
+* long step and gave wrong codes.
+.option method=gear reltol=1e-3 trtol=20
+
 .param fclk=64e6 tper={1/fclk} t0={tper/2+1n}
 .param ucm=0.6 vcmoval=0.55
 
@@ -78,7 +85,7 @@ let ntap = 15
 * and d holds the decision of the edge before.
 let tfirst = t0 - 0.1n
 let tend = t0 + (nsweep + 1)*tp
-tran $&tp $&tend $&tfirst 0.2n
+tran $&tp $&tend $&tfirst 1n
 meas tran iflash avg i(vflash) from=$&tfirst to=$&tend
 let comparator_ua = -iflash/ntap*1e6
 print comparator_ua
@@ -197,20 +204,23 @@ set lov = "$&lo"
 print threshold_scale wrong_codes offset_mv attenuation
 
 * delay run, a quarter level either side of the middle trip point
-* Edge 2 takes d7 low and edge 3 takes it high. The delay runs from clkq at
-* half swing to d7 within 10% of its final level.
+* Edge 1 takes d7 high and edge 2 takes it low. The delay runs from clkq at
+* half swing to d7 within 10% of its final level. Both delays start at a
+* failing 1 s, because a measure that finds no crossing keeps its old value.
 alterparam sweep=0
 alterparam ucen=$ucenv
 alterparam uq=$uqset
 reset
 let tp = 1/64e6
 let t0 = tp/2 + 1n
-let tstop2 = t0 + 3*tp + 3n
-tran 0.1n $&tstop2 0 0.1n
-let ta = t0 + 2*tp - 1n
-let tb = t0 + 3*tp - 1n
-meas tran delay_fall trig v(clkq) val=$halfv rise=1 td=$&ta targ v(d7) val=$lov fall=1 td=$&ta
-meas tran delay_rise trig v(clkq) val=$halfv rise=1 td=$&tb targ v(d7) val=$hiv rise=1 td=$&tb
+let tstop2 = t0 + 2*tp + 3n
+tran 0.1n $&tstop2 0 0.2n
+let delay_rise = 1
+let delay_fall = 1
+let ta = t0 + tp - 1n
+let tb = t0 + 2*tp - 1n
+meas tran delay_rise trig v(clkq) val=$halfv rise=1 td=$&ta targ v(d7) val=$hiv rise=1 td=$&ta
+meas tran delay_fall trig v(clkq) val=$halfv rise=1 td=$&tb targ v(d7) val=$lov fall=1 td=$&tb
 let delay_ns = 1e9*delay_fall
 if delay_rise gt delay_fall
   let delay_ns = 1e9*delay_rise
