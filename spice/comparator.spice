@@ -30,19 +30,23 @@ xlpb outb outa xb vdd sg13_lv_pmos w=2u l=0.13u
 xlna outa outb vss vss sg13_lv_nmos w=1u l=0.13u
 xlnb outb outa vss vss sg13_lv_nmos w=1u l=0.13u
 
-* precharge low
+* precharge low, inner nodes too, so no charge carries into the next decision
 xrxa xa clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrxb xb clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xroa outa clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrob outb clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* SR latch set and reset straight from the latch outputs
-* Both outputs rise together to about one NMOS threshold before they split,
-* so the keepers must hold against a set device at that gate voltage.
-xset qb outb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrst q outa vss vss sg13_lv_nmos w=0.5u l=0.13u
-xqn q qb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xqp q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xqbn qb q vss vss sg13_lv_nmos w=0.3u l=0.13u
-xqbp qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* NOR SR latch on the latch outputs
+* The outputs precharge low, so they set and reset the latch directly, and
+* each drives the outer PMOS and one NMOS of a stack so that both load alike.
+* The devices on q and qb are small and the stack on qb is weak, so qb falls
+* early and q rises fast into the output wire.
+xsa1 q outa vss vss sg13_lv_nmos w=1u l=0.13u
+xsa2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsap1 sa outa vdd vdd sg13_lv_pmos w=2u l=0.13u
+xsap2 q qb sa vdd sg13_lv_pmos w=2u l=0.13u
+xsb1 qb outb vss vss sg13_lv_nmos w=1u l=0.13u
+xsb2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsbp1 sb outb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xsbp2 qb q sb vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends comparator
