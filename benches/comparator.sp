@@ -1,11 +1,12 @@
 Flash quantizer on its ladder, adder and clock generator: thresholds, offset and delay
 .include spice/flash.spice
 
-* Gear at reltol 1e-3 with a 1 ns step cap decided every code and put the
-* middle and top trip points within 4% of a level of a reltol 1e-4 run with a
-* 0.2 ns cap, at a quarter of its run time. Reltol 2e-3 moved the middle trip
-* point by 14% of a level. Trapezoidal steps flip latched comparators within a
-* long step and gave wrong codes.
+* Gear at reltol 1e-3 decided every code and put the middle and top trip
+* points within 4% of a level of a reltol 1e-4 run with a 0.2 ns cap, at a
+* quarter of its run time. Reltol 2e-3 moved the middle trip point by 14% of a
+* level. The 0.3 ns cap keeps a step from spanning the precharge edge, where a
+* 1 ns cap once flipped the SR latches at ff_hot. Trapezoidal steps flip
+* latched comparators too.
 .option method=gear reltol=1e-3 trtol=20
 
 .param fclk=64e6 tper={1/fclk} t0={tper/2+1n}
@@ -85,7 +86,7 @@ let ntap = 15
 * and d holds the decision of the edge before.
 let tfirst = t0 - 0.1n
 let tend = t0 + (nsweep + 1)*tp
-tran $&tp $&tend $&tfirst 1n
+tran $&tp $&tend $&tfirst 0.3n
 meas tran iflash avg i(vflash) from=$&tfirst to=$&tend
 let comparator_ua = -iflash/ntap*1e6
 print comparator_ua

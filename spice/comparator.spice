@@ -31,8 +31,11 @@ xlna outa outb vss vss sg13_lv_nmos w=1u l=0.13u
 xlnb outb outa vss vss sg13_lv_nmos w=1u l=0.13u
 
 * precharge low, inner nodes too, so no charge carries into the next decision
-xrxa xa clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrxb xb clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* The inner nodes discharge first. Otherwise the losing output is pulled up
+* through its latch PMOS while its source is still high, which set the SR
+* latch at ff_hot.
+xrxa xa clkb vss vss sg13_lv_nmos w=2u l=0.13u
+xrxb xb clkb vss vss sg13_lv_nmos w=2u l=0.13u
 xroa outa clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrob outb clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
