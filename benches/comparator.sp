@@ -2,12 +2,11 @@ Flash quantizer on its ladder, adder and clock generator: thresholds, offset and
 .include spice/flash.spice
 
 * Gear at reltol 1e-3 decided every code and put the middle and top trip
-* points within 4% of a level of a reltol 1e-4 run with a 0.2 ns cap, at a
-* quarter of its run time. Reltol 2e-3 moved the middle trip point by 14% of a
-* level. The 0.3 ns cap keeps a step from spanning the precharge edge, where a
-* 1 ns cap once flipped the SR latches at ff_hot. Trapezoidal steps flip
-* latched comparators too.
-.option method=gear reltol=1e-3 trtol=20
+* points within 4% of a level of a reltol 1e-4 run with a 0.2 ns cap, in less
+* than half its run time. Reltol 2e-3 moved the middle trip point by 14% of a
+* level, and trtol 20 or a 1 ns cap let one step span the precharge edge and
+* flip SR latches at ff_hot. Trapezoidal steps flip latched comparators too.
+.option method=gear reltol=1e-3
 
 .param fclk=64e6 tper={1/fclk} t0={tper/2+1n}
 .param ucm=0.6 vcmoval=0.55
