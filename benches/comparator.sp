@@ -1,12 +1,11 @@
 Flash quantizer on its ladder, adder and clock generator: thresholds, offset and delay
 .include spice/flash.spice
 
-* Gear at reltol 1e-3 decided every code and put the middle and top trip
-* points within 4% of a level of a reltol 1e-4 run with a 0.2 ns cap, in less
-* than half its run time. Reltol 2e-3 moved the middle trip point by 14% of a
-* level, and trtol 20 or a 1 ns cap let one step span the precharge edge and
-* flip SR latches at ff_hot. Trapezoidal steps flip latched comparators too.
-.option method=gear reltol=1e-3
+* The deck runs at the configuration's options (gear, reltol 1e-4). Reltol
+* 1e-3 stopped with 'timestep too small' in the clock path at ss_cold and
+* ss_hot, and with trtol 20 or a 1 ns step cap it let one step span the
+* precharge edge and flip SR latches at ff_hot. Reltol 2e-3 moved the middle
+* trip point by 14% of a level, and trapezoidal steps flip latched comparators.
 
 .param fclk=64e6 tper={1/fclk} t0={tper/2+1n}
 .param ucm=0.6 vcmoval=0.55
@@ -85,7 +84,7 @@ let ntap = 15
 * and d holds the decision of the edge before.
 let tfirst = t0 - 0.1n
 let tend = t0 + (nsweep + 1)*tp
-tran $&tp $&tend $&tfirst 0.3n
+tran $&tp $&tend $&tfirst 0.2n
 meas tran iflash avg i(vflash) from=$&tfirst to=$&tend
 let comparator_ua = -iflash/ntap*1e6
 print comparator_ua
@@ -214,7 +213,7 @@ reset
 let tp = 1/64e6
 let t0 = tp/2 + 1n
 let tstop2 = t0 + 2*tp + 3n
-tran 0.1n $&tstop2 0 0.2n
+tran 0.1n $&tstop2 0 0.1n
 let delay_rise = 1
 let delay_fall = 1
 let ta = t0 + tp - 1n
