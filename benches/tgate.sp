@@ -1,19 +1,37 @@
 Transmission-gate on resistance over the rail
-* input sampling switch of the first integrator
-xin a b vdd 0 vdd 0 tgate wn=20u wp=40u l=0.3u ngn=4 ngp=8
+* input path of the first integrator: the fourteen unit switches in parallel
+xin0 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin1 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin2 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin3 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin4 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin5 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin6 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin7 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin8 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin9 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin10 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin11 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin12 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin13 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
 vdd vdd 0 {vdd}
 va a 0 0
 vb b a 0.01
 
 * second integrator's sampling switch
-xi2 c d vdd 0 vdd 0 tgate wn=5u wp=10u l=0.3u
+xi2 c d vdd 0 vdd 0 tgate wn=5u wp=10u l=0.3u ngp=2
 vc c 0 0
 vd d c 0.01
 
-* DAC short
+* DAC unit 14 short
 xda e f vdd 0 vdd 0 tgate wn=1u wp=2u l=0.3u
 ve e 0 0
 vf f e 0.01
+
+* first integrator reset
+xrs g h vdd 0 vdd 0 tgate wn=4u wp=8u l=0.3u ngp=2
+vg g 0 0
+vh h g 0.01
 
 .control
 op
@@ -28,5 +46,8 @@ meas dc ron_int2_ohm max r
 dc ve 0 $top 0.01
 let r = 0.01/abs(i(vf))
 meas dc ron_dac_short_ohm max r
+dc vg 0 $top 0.01
+let r = 0.01/abs(i(vh))
+meas dc ron_reset_ohm max r
 .endc
 .end

@@ -1,5 +1,5 @@
 * OTA bias: mirror bank from the master current, and the common-mode taps
-.subckt bias vdd vss ibias mode vbp vbpc vbnc vbn vcmi vcmo
+.subckt bias vdd vss ibias mode vbp vbpc vbnc vbn vcmi1 vcmi2 vcmo
 
 * mode inverter, modeb high in wide mode
 xmi modeb mode vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -49,16 +49,21 @@ xncb vncb vcn vss vss sg13_lv_nmos w=0.6u l=0.5u $ sets vn near 0.2 V
 xnct vcn vcn vncb vss sg13_lv_nmos w=4u l=0.3u
 
 * common-mode taps across vdd, about 20 uA
-* vcmo 0.475 vdd, vcmi 0.26 vdd, vbnc 0.175 vdd (the OTA fold level)
+* vcmo 0.475 vdd, vcmi1 0.343 vdd, vcmi2 0.26 vdd, vbnc 0.175 vdd (the OTA fold level)
+* vcmi1 sits 0.1 V above vcmi2, because the first integrator's input units move
+* from the 0.6 V input common mode to vref/2 each p2 and pull its summing nodes
+* that far below the top-plate level.
 xr1 vdd vcmo vss rppd w=1u l=121.1u
-xr2 vcmo vcmi vss rppd w=1u l=49.6u
-xr3 vcmi vbnc vss rppd w=1u l=19.6u
+xr2a vcmo vcmi1 vss rppd w=1u l=30.4u
+xr2b vcmi1 vcmi2 vss rppd w=1u l=19.2u
+xr3 vcmi2 vbnc vss rppd w=1u l=19.6u
 xr4 vbnc vss vss rppd w=1u l=40.4u
 
 * decoupling
 * vcmo feeds the refresh caps of both common-mode loops and the adder reset.
 xdo1 vcmo vss cap_cmim w=36u l=36u
 xdo2 vcmo vss cap_cmim w=36u l=36u
-xdi vcmi vss cap_cmim w=36u l=36u
+xdi1 vcmi1 vss cap_cmim w=36u l=36u
+xdi2 vcmi2 vss cap_cmim w=20u l=20u
 xdn vbnc vss cap_cmim w=20u l=20u
 .ends bias
