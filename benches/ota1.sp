@@ -1,4 +1,5 @@
 First OTA in its own integrator: gain, offset, loop phase margins
+.include spice/int1_network.spice
 .param narrow=0
 .param tclk={15.625n + narrow*23.4375n}
 .csparam tc={tclk}
@@ -15,35 +16,46 @@ vclksrc clksrc 0 dc {vdd} pulse({vdd} 0 {tclk/2} 100p 100p {tclk/2-100p} {tclk})
 rclk clksrc clk 50
 
 * input around 0.6 V, 100 ohm each side
-* Zero for 4 clocks, then 107 mV differential, so x1 climbs 0.1 V a clock
-* from -0.55 V to +0.45 V. The step lands late in p2, while the bottom plates
-* are shorted.
+* With code 7 every p2 adds 14/15 of the input and 1/15 of vref to x1, so
+* -71.4 mV holds x1 at its starting -0.55 V for 4 clocks and 35.7 mV then
+* climbs 0.1 V a clock to +0.45 V. The step lands in p2, while the input
+* switches are open.
 vcm cm 0 0.6
-vsrcp srcp cm dc 0 pwl(0 0 {3.75*tclk} 0 {3.75*tclk+100p} 53.6m)
-vsrcn srcn cm dc 0 pwl(0 0 {3.75*tclk} 0 {3.75*tclk+100p} -53.6m)
+vsrcp srcp cm dc -35.71m pwl(0 -35.71m {3.75*tclk} -35.71m {3.75*tclk+100p} 17.86m)
+vsrcn srcn cm dc 35.71m pwl(0 35.71m {3.75*tclk} 35.71m {3.75*tclk+100p} -17.86m)
 rinp srcp inp 100
 rinn srcn inn 100
 
-xbias vdd 0 ibias mode vbp vbpc vbnc vbn vcmi vcmo bias
+* reference, DAC code 7, reset off
+vrefsrc vrefsrc 0 {vref}
+rref vrefsrc vref 10
+vson son 0 {vdd}
+vsoff soff 0 0
+rs0 son s0 1k
+rs1 son s1 1k
+rs2 son s2 1k
+rs3 son s3 1k
+rs4 son s4 1k
+rs5 son s5 1k
+rs6 son s6 1k
+rs7 soff s7 1k
+rs8 soff s8 1k
+rs9 soff s9 1k
+rs10 soff s10 1k
+rs11 soff s11 1k
+rs12 soff s12 1k
+rs13 soff s13 1k
+rs14 soff s14 1k
+vrst rstsrc 0 0
+vrstb rstbsrc 0 {vdd}
+rrst rstsrc rst 1k
+rrstb rstbsrc rstb 1k
+
+xbias vdd 0 ibias mode vbp vbpc vbnc vbn vcmi1 vcmi2 vcmo bias
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1r p1rb clkq clkd clkgen
 
-* sampling, Cs1 = 14 Cu, and the DAC's 15 Cu on the same top plates with
-* their bottom plates on vcmi
-xcsp topp botp cap_cmim w=7.2u l=7.2u m=14
-xcsn topn botn cap_cmim w=7.2u l=7.2u m=14
-xcdp topp vcmi cap_cmim w=7.2u l=7.2u m=15
-xcdn topn vcmi cap_cmim w=7.2u l=7.2u m=15
-xbinp inp botp p1 p1b vdd 0 tgate wn=20u wp=40u l=0.3u ngn=4 ngp=8
-xbinn inn botn p1 p1b vdd 0 tgate wn=20u wp=40u l=0.3u ngn=4 ngp=8
-xbsh botp botn p2 p2b vdd 0 tgate wn=20u wp=40u l=0.3u ngn=4 ngp=8
-xtcp topp p1e vcmi 0 sg13_lv_nmos w=4u l=0.13u
-xtcn topn p1e vcmi 0 sg13_lv_nmos w=4u l=0.13u
-xtsp topp p2e sump 0 sg13_lv_nmos w=8u l=0.13u
-xtsn topn p2e sumn 0 sg13_lv_nmos w=8u l=0.13u
-
-* integrating caps, Ci1 = 15 Cu
-xcip sump x1p cap_cmim w=7.2u l=7.2u m=15
-xcin sumn x1n cap_cmim w=7.2u l=7.2u m=15
+* the first integrator's own network
+xnet vdd 0 vref inp inn x1p x1n sump sumn topp topn vcmi1 rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 p1 p1b p1e p1eb p2 p2b p2e p2eb int1_network
 
 * device under test, loop probes between its outputs and the network
 xdut vdd 0 sumn sump op on cmfb vbp vbpc vbnc vbn ota1
@@ -53,12 +65,14 @@ iprp 0 x1p dc 0 ac 0
 iprn 0 x1n dc 0 ac 0 180
 xcm vdd 0 x1p x1n cmfb vcmo vbn p1 p1b p2 p2b cmfb
 
-* loads: Cs2 samples x1 in p1, the adder's x1 branch tracks it in p2
-xl2p x1p c2p p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
-xl2n x1n c2n p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
-xl2s c2p c2n p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u
-xc2p c2p vcmi cap_cmim w=7.2u l=7.2u m=2
-xc2n c2n vcmi cap_cmim w=7.2u l=7.2u m=2
+* next stages: Cs2 samples x1 in p1 and goes to vcmo in p2, the adder's x1
+* branch tracks it in p2
+xl2p x1p c2p p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u ngp=2
+xl2n x1n c2n p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u ngp=2
+xl2sp c2p vcmo p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u ngp=2
+xl2sn c2n vcmo p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u ngp=2
+xc2p c2p vcmi2 cap_cmim w=7.2u l=7.2u m=2
+xc2n c2n vcmi2 cap_cmim w=7.2u l=7.2u m=2
 xlap x1p adp p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u
 xlan x1n adn p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u
 xlrp adp vcmo p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
@@ -66,23 +80,15 @@ xlrn adn vcmo p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
 xcap adp 0 cap_cmim w=7.2u l=7.2u m=4
 xcan adn 0 cap_cmim w=7.2u l=7.2u m=4
 
-* wire loads
-xwtp topp 0 cparasitic c=40f
-xwtn topn 0 cparasitic c=40f
-xwsp sump 0 cparasitic c=15f
-xwsn sumn 0 cparasitic c=15f
-xwop x1p 0 cparasitic c=30f
-xwon x1n 0 cparasitic c=30f
-
 * DC paths for the operating points
-* The summing nodes see 100 Mohm to a source near vcmi and 100 Mohm across Ci,
-* and the control node 100 Mohm to each output and to a source, so that .op
-* starts x1 at -0.55 V with the summing nodes at vcmi and the outputs within
-* about 30 mV of vcmo at every corner (vcmi and vcmo are fixed fractions of
-* vdd). 1 Gohm would not do, because the input pair leaks 0.1 to 0.3 nA
-* through its gates.
-vbsp bsp 0 {0.045*vdd+0.275}
-vbsn bsn 0 {0.045*vdd-0.275}
+* The summing nodes see 100 Mohm to a source and 100 Mohm across Ci, and the
+* control node 100 Mohm to each output and to a source, so that .op starts x1
+* at -0.55 V with the summing nodes at their p2 level, 0.093 V under vcmi1, and
+* the outputs within about 30 mV of vcmo at every corner (vcmi1 and vcmo are
+* fixed fractions of vdd). 1 Gohm would not do, because the input pair leaks
+* 0.1 to 0.3 nA through its gates.
+vbsp bsp 0 {0.211*vdd+0.089}
+vbsn bsn 0 {0.211*vdd-0.461}
 vbcm bcm 0 {0.07-3.6*(vdd-1.14)-0.2*narrow}
 rbsp sump bsp 100meg
 rbsn sumn bsn 100meg
@@ -91,8 +97,6 @@ rfbn sumn x1n 100meg
 rcmp x1p cmfb 100meg
 rcmn x1n cmfb 100meg
 rcmt cmfb bcm 100meg
-rbbp botp cm 100meg
-rbbn botn cm 100meg
 rb2p c2p vcmo 100meg
 rb2n c2n vcmo 100meg
 
@@ -103,9 +107,7 @@ set num_threads=1
 save op on sump sumn cmfb vdd
 run
 
-* settled p2 states, just before each clock edge
-* The first follows a clock without an input step and settles differently,
-* so it is left out.
+* settled p2 states, just before each clock edge, from x1 = -0.4 V on
 let nst = 10
 let vo = vector(nst)
 let vi = vector(nst)
@@ -198,8 +200,6 @@ alter rfbn = 1meg
 alter rcmp = 10meg
 alter rcmn = 10meg
 alter rcmt = 10meg
-alter rbbp = 1meg
-alter rbbn = 1meg
 alter rb2p = 1meg
 alter rb2n = 1meg
 let ph = 0
@@ -241,17 +241,19 @@ while ph < 2
   let tl = ({$vrun}.tv*ti - 1)/({$vrun}.tv + ti + 2)
   let tdb = db(tl)
   let tph = 180/pi*cph(tl)
+  let fu = 0
+  let pu = -180
   meas ac fu when tdb=0 fall=1
   meas ac pu find tph when tdb=0 fall=1
-  if err < 0.005
-    let pm_deg = 180 + pu
-    print pm_deg
-    if ph = 1
-      let gbw_mhz = fu/1e6
-      print gbw_mhz
-    end
-  else
-    echo operating point off the transient, no phase margin
+  let pm_deg = 180 + pu
+  if err >= 0.005
+    echo operating point off the transient, phase margin printed as 0
+    let pm_deg = 0
+  end
+  print pm_deg
+  if ph = 1
+    let gbw_mhz = fu/1e6
+    print gbw_mhz
   end
   setplot const
   let ph = ph + 1

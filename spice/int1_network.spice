@@ -46,7 +46,9 @@ xtsp topp p2e sump vss sg13_lv_nmos w=24u l=0.13u ng=4
 xtsn topn p2e sumn vss sg13_lv_nmos w=24u l=0.13u ng=4
 
 * integrator reset
-* Held for clocks, so it is small: its junctions sit on the summing nodes.
+* Its junctions load the summing nodes, so it is only as wide as keeps x1 within
+* a few millivolts of zero at the end of each p2 in reset, where the DAC's
+* all-off code lands on Ci1.
 xrsp sump outp rst rstb vdd vss tgate wn=4u wp=8u l=0.3u ngp=2
 xrsn sumn outn rst rstb vdd vss tgate wn=4u wp=8u l=0.3u ngp=2
 
