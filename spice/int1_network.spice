@@ -37,8 +37,8 @@ xcin13 sumn outn cap_cmim w=7.2u l=7.2u
 xcin14 sumn outn cap_cmim w=7.2u l=7.2u
 
 * top plates near vcmi, NMOS alone
-* Long enough for the lower threshold, since vcmi sits 0.1 V higher than the
-* summing nodes; 8 um holds the p1 time constant under 0.5 ns at ss_cold.
+* The 0.3 um channel has the lower threshold that vcmi needs, 0.1 V above the
+* summing nodes. At 8 um the p1 time constant stays under 0.5 ns at ss_cold.
 xtcp topp p1e vcmi vss sg13_lv_nmos w=8u l=0.3u ng=2
 xtcn topn p1e vcmi vss sg13_lv_nmos w=8u l=0.3u ng=2
 * The P side feeds the OTA's inverting input, so outp follows inp.
@@ -48,7 +48,9 @@ xtsn topn p2e sumn vss sg13_lv_nmos w=24u l=0.13u ng=4
 * integrator reset
 * Its junctions load the summing nodes, so it is only as wide as keeps x1 within
 * a few millivolts of zero at the end of each p2 in reset, where the DAC's
-* all-off code lands on Ci1.
+* all-off code lands on Ci1. While rst is high the summing nodes follow vcmo,
+* and the top plates carry that level into vcmi every clock (vcmi1 rose from
+* 0.41 to 0.49 V in three clocks at tt).
 xrsp sump outp rst rstb vdd vss tgate wn=4u wp=8u l=0.3u ngp=2
 xrsn sumn outn rst rstb vdd vss tgate wn=4u wp=8u l=0.3u ngp=2
 
