@@ -28,7 +28,7 @@ xda e f vdd 0 vdd 0 tgate wn=1u wp=2u l=0.3u
 ve e 0 0
 vf f e 0.01
 
-* first integrator reset
+* first integrator reset, output short
 xrs g h vdd 0 vdd 0 tgate wn=4u wp=8u l=0.3u ngp=2
 vg g 0 0
 vh h g 0.01

@@ -1,5 +1,5 @@
 * First integrator's switched-capacitor network: DAC, Ci1, switches and wire loads
-.subckt int1_network vdd vss vref inp inn outp outn sump sumn topp topn vcmi rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 p1 p1b p1e p1eb p2 p2b p2e p2eb
+.subckt int1_network vdd vss vref inp inn outp outn sump sumn topp topn vcmi vcms rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 p1 p1b p1e p1eb p2 p2b p2e p2eb
 
 * DAC, input sampled on units 0 to 13
 xdac vdd vss vref inp inn topp topn s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 p1 p1b p2 p2b dac
@@ -46,13 +46,15 @@ xtsp topp p2e sump vss sg13_lv_nmos w=24u l=0.13u ng=4
 xtsn topn p2e sumn vss sg13_lv_nmos w=24u l=0.13u ng=4
 
 * integrator reset
-* Its junctions load the summing nodes, so it is only as wide as keeps x1 within
-* a few millivolts of zero at the end of each p2 in reset, where the DAC's
-* all-off code lands on Ci1. While rst is high the summing nodes follow vcmo,
-* and the top plates carry that level into vcmi every clock (vcmi1 rose from
-* 0.41 to 0.49 V in three clocks at tt).
-xrsp sump outp rst rstb vdd vss tgate wn=4u wp=8u l=0.3u ngp=2
-xrsn sumn outn rst rstb vdd vss tgate wn=4u wp=8u l=0.3u ngp=2
+* The summing nodes go to vcms (vcmi less the 0.1 V step of the input units)
+* and the outputs to each other, which empties Ci1 of differential charge and
+* leaves its common-mode charge where it sits in operation. A switch across
+* each Ci1 would hold the summing nodes at vcmo instead, and the top plates
+* would pump that level into vcmi every clock (vcmi1 rose from 0.41 to 0.49 V
+* in three clocks at tt, and the summing nodes took ten clocks to recover).
+xrsp sump rst vcms vss sg13_lv_nmos w=8u l=0.3u ng=2 $ takes the DAC's p2 charge within 1 ns
+xrsn sumn rst vcms vss sg13_lv_nmos w=8u l=0.3u ng=2
+xrso outp outn rst rstb vdd vss tgate wn=4u wp=8u l=0.3u ngp=2
 
 * wire loads
 xwtp topp vss cparasitic c=40f
