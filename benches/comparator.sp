@@ -1,6 +1,12 @@
 Flash quantizer on its ladder, adder and clock generator: thresholds, offset and delay
 .include spice/flash.spice
 
+* The deck runs at the configuration's options (gear, reltol 1e-4). Reltol
+* 1e-3 stopped with 'timestep too small' in the clock path at ss_cold and
+* ss_hot, and with trtol 20 or a 1 ns step cap it let one step span the
+* precharge edge and flip SR latches at ff_hot. Reltol 2e-3 moved the middle
+* trip point by 14% of a level, and trapezoidal steps flip latched comparators.
+
 .param fclk=64e6 tper={1/fclk} t0={tper/2+1n}
 .param ucm=0.6 vcmoval=0.55
 
@@ -197,20 +203,23 @@ set lov = "$&lo"
 print threshold_scale wrong_codes offset_mv attenuation
 
 * delay run, a quarter level either side of the middle trip point
-* Edge 2 takes d7 low and edge 3 takes it high. The delay runs from clkq at
-* half swing to d7 within 10% of its final level.
+* Edge 1 takes d7 high and edge 2 takes it low. The delay runs from clkq at
+* half swing to d7 within 10% of its final level. Both delays start at a
+* failing 1 s, because a measure that finds no crossing keeps its old value.
 alterparam sweep=0
 alterparam ucen=$ucenv
 alterparam uq=$uqset
 reset
 let tp = 1/64e6
 let t0 = tp/2 + 1n
-let tstop2 = t0 + 3*tp + 3n
+let tstop2 = t0 + 2*tp + 3n
 tran 0.1n $&tstop2 0 0.1n
-let ta = t0 + 2*tp - 1n
-let tb = t0 + 3*tp - 1n
-meas tran delay_fall trig v(clkq) val=$halfv rise=1 td=$&ta targ v(d7) val=$lov fall=1 td=$&ta
-meas tran delay_rise trig v(clkq) val=$halfv rise=1 td=$&tb targ v(d7) val=$hiv rise=1 td=$&tb
+let delay_rise = 1
+let delay_fall = 1
+let ta = t0 + tp - 1n
+let tb = t0 + 2*tp - 1n
+meas tran delay_rise trig v(clkq) val=$halfv rise=1 td=$&ta targ v(d7) val=$hiv rise=1 td=$&ta
+meas tran delay_fall trig v(clkq) val=$halfv rise=1 td=$&tb targ v(d7) val=$lov fall=1 td=$&tb
 let delay_ns = 1e9*delay_fall
 if delay_rise gt delay_fall
   let delay_ns = 1e9*delay_rise
