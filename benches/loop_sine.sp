@@ -4,10 +4,9 @@ Whole modulator, -3 dBFS coherent sine, wide mode
 .include spice/flash.spice
 .include spice/sdm.spice
 
-* Trapezoidal steps, device bypass and a relaxed tolerance (3e-3, which
-* moved x1 and x2 by under 0.5 mV against 1e-3 over the first clocks) save
-* about a third of the run time of the whole modulator.
-.option bypass=1 method=trap reltol=3e-3 trtol=20
+* Trapezoidal steps and reltol 3e-3 kept the codes and x1 within 0.2 mV and
+* x2 within 1.6 mV of a reltol 1e-4 run over the first 15 clocks at tt.
+.option bypass=1 method=trap reltol=3e-3
 
 * 280 clocks at 64 MHz, tone in bin 3 of the last 256
 .param narrow=0 fclk=64e6 tramp=100n trst={tramp+4/fclk}

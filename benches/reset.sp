@@ -4,7 +4,9 @@ Whole modulator, reset released late in p1 and in the middle of p2
 .include spice/flash.spice
 .include spice/sdm.spice
 
-.option bypass=1 method=trap reltol=3e-3
+* Gear steps, because trapezoidal steps stopped in the clock generator at
+* ss_hot.
+.option bypass=1 method=gear reltol=3e-3
 
 * Half-scale DC, so the DAC's -1 while the logic is in reset would step x1 by
 * about 1.5 V if the integrators were let go before the first code.
@@ -20,7 +22,6 @@ rinn srcn inn 100
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(rst_n)
 
 .control
-set xtrtol=7
 
 * release late in p1, 0.4 of a period after the rising edge at 162.5 ns
 tran 0.5n 330n

@@ -6,6 +6,8 @@ finding below is a case that broke the plan, worked through by hand or by
 equation runs, with the fix taken into the design and the bench or run that
 shows it. Findings R1 to R15 come from the first round. C1 and C2 come from a
 second reading of the plan and were checked against the first-cut circuits.
+R16 to R26 come from the review of the first cut and of the plan as changed
+for it.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +63,7 @@ second reading of the plan and were checked against the first-cut circuits.
        estimate, so the records were cut to what the rows need and the
        tolerances relaxed where x1 and x2 moved by under 1 mV. The runs still
        take 60 to 80 minutes, not 20. The 544-clock record is a make target.
-     - doc/runtime.md, bench minutes; the 20-minute target is missed
+     - doc/runtime.md, bench minutes; the 20-minute target is missed (see R16)
    * - R7
      - With Cs1 equal to the DAC a full-scale input overloads the loop.
      - serious
@@ -132,3 +134,84 @@ second reading of the plan and were checked against the first-cut circuits.
        full-scale 2 MHz input included.
      - ota1 and ota2 benches at every corner; the model part is on the pending
        list until the model is built
+   * - R16
+     - A whole-modulator clock cost 18 to 25 s, so loop_dc timed out at every
+       corner and loop_sine needed 85 minutes.
+     - serious
+     - One instance a transistor, one bias and one clock inverter for the 15
+       comparators, NOR latches straight from the StrongARM outputs, and the
+       thermometer outputs straight from the logic's bridges, which took the
+       modulator from 1,251 to 929 MOS devices. Tolerance trials cut
+       iterations but moved x2 by more than 2 mV. The budget of 6 s a clock
+       is not reached.
+     - doc/runtime.md; dc_corners and cm_loops stay on the open list
+   * - R17
+     - The noise row had 2.4% of margin, because a separate Cs1 refers the
+       OTA and kT/C noise through about 2.1.
+     - serious
+     - The input is sampled on DAC units 0 to 13, with unit 14's plates
+       shorted in p1, and no separate Cs1. The referral ratio is 1.13 from
+       the netlist.
+     - noise_narrow at every corner (29.6 uV worst, ff_hot); tgate input
+       path as fourteen switches in parallel
+   * - R18
+     - The whole modulator stopped at ff_hot with 'timestep too small' while
+       both integrators were overloaded after power-up.
+     - serious
+     - Both integrators are held in reset and released by the logic (R23),
+       and the whole-modulator benches use gear integration, because trap
+       stopped in the clock generator at ss_hot.
+     - loop_mid and reset at every corner
+   * - R19
+     - An OTA bench printed no pm_deg for a network whose operating point was
+       off, so one margin could pass alone.
+     - serious
+     - Every result is preset to a failing value, and a network whose .ac
+       point misses the transient prints pm_deg = 0.
+     - ota1 and ota2 benches print two pm_deg at every corner and mode
+   * - R20
+     - The ota1 bench no longer loaded the OTA as int1 does.
+     - minor
+     - Each integrator's switched-capacitor network is its own subcircuit,
+       used by the integrator and by its OTA bench.
+     - ota1 and ota2 benches
+   * - R21
+     - Each comparator split its pairs into separate instances, 90 devices
+       in the flash that change no statistics.
+     - minor
+     - One instance a transistor with fingers, 25 devices a comparator.
+     - device count in doc/runtime.md; offset_comparator
+   * - R22
+     - The clocked gain reading of ota1 had under 1 dB of margin.
+     - minor
+     - Schematic target of 53 dB. ota2 was raised to 187.5 uA after its own
+       clocked reading fell to 52.6 dB, and its bench also reads the settled
+       p1 states.
+     - ota1_gain and ota2_gain at every corner
+   * - R23
+     - An integrator reset released at an arbitrary moment lets the DAC's -1
+       of the reset logic step x1 by about 1.5 V.
+     - serious
+     - rst_int is rst_n registered on clkd and handed out by the logic. It
+       drives the resets of both integrators, which tie the summing nodes to
+       their p2 level and short the outputs together.
+     - own row reset_release, reset bench at every corner
+   * - R24
+     - Fewer devices alone cannot meet the run-time budget.
+     - serious
+     - Not fixed. The iteration count a clock was not cut without moving x2
+       by more than 2 mV against reltol 1e-4.
+     - doc/runtime.md
+   * - R25
+     - A lower ota1 bandwidth would miss the settling row.
+     - serious
+     - ota1 is unchanged, and the network on the DAC units raises its p2
+       crossover at ss_hot from 124 to 157 MHz.
+     - settle_wide at every corner (0.23% worst, ss_hot)
+   * - R26
+     - Sampling on the DAC units moves common-mode charge, so a .ac biased
+       at vcmi would be 0.1 V off.
+     - minor
+     - int1's top plates go to vcmi1, 0.1 V above int2's vcmi2. The OTA
+       benches bias .ac at the summing nodes' transient level and check it.
+     - ota1 and ota2 operating-point checks; cm_loops comes with loop_dc

@@ -27,12 +27,12 @@ xtsp topp p2e sump vss sg13_lv_nmos w=2u l=0.13u
 xtsn topn p2e sumn vss sg13_lv_nmos w=2u l=0.13u
 
 * integrator reset
-* Held for several clocks, so small long devices keep the junctions and the
-* leakage on the summing nodes low. Both devices are needed because the
-* shorted nodes can sit anywhere from vcmi to the top of the output range
-* before the common-mode loop has settled.
-xrsp sump outp rst rstb vdd vss tgate wn=1u wp=1u l=1u
-xrsn sumn outn rst rstb vdd vss tgate wn=1u wp=1u l=1u
+* As in the first integrator, the summing nodes go to vcmi and the outputs to
+* each other, so the reset empties Ci2 of differential charge without moving
+* the summing nodes' common mode.
+xrsp sump rst vcmi vss sg13_lv_nmos w=2u l=0.3u
+xrsn sumn rst vcmi vss sg13_lv_nmos w=2u l=0.3u
+xrso outp outn rst rstb vdd vss tgate wn=1u wp=2u l=0.3u
 
 * common-mode loop
 xcmfb vdd vss outp outn cmfb vcmo vbn p1 p1b p2 p2b cmfb

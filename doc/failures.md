@@ -73,3 +73,39 @@ The settle bench started from a DC operating point, which failed at ss_cold with
 ## Whole-modulator run at ff_hot stopped
 
 loop_dc at ff_hot stopped at 150 ns with 'timestep too small' at reltol 3e-3, while both integrators were still overloaded from power-up (x1p at the rail). The relaxed tolerance that saves a third of the run time is not safe at every corner. Not fixed: the tolerance that is safe everywhere makes the runs longer than CI can hold.
+
+## Reset across Ci1 pumped common mode into vcmi
+
+The first integrator reset was a switch across each Ci1. While it was closed the summing nodes followed the outputs to vcmo (about 0.57 V), and every p1 the top plates handed that level to vcmi. At tt vcmi rose from 0.41 to 0.49 V in three clocks, and after release the summing nodes needed about ten clocks to come back, still 50 mV high. The reset now ties each summing node to vcms (the lower vcmi tap, where the summing nodes sit in p2) and shorts the two outputs to each other. That empties Ci1 of differential charge and leaves its common-mode charge where it sits in operation. The second integrator got the same reset, with its own vcmi as the summing-node level.
+
+## First reset variant looked dead
+
+A reset that tied the summing nodes to a common level seemed unable to hold x1, and the settle bench read 14.3% at ss_hot with x1 at 0.56 to 1.04 V. The NMOS had its drain, gate and source in the wrong order. With the pins right it is the reset described above.
+
+## ota1 bench released from reset
+
+After the integrator reset was added, the ota1 bench's .ac operating point missed the transient by 0.19 to 0.24 V, because the common mode was still recovering from a reset one clock before the record. The bench now holds rst low and starts from its DC paths.
+
+## Clocked ota2 gain was a settling artefact
+
+At ss_hot in wide mode the first-cut ota2 read 52.6 dB in its clocked bench, against a static gain of 55.9 dB over +-0.4 V. The p2 loop (110 MHz crossover, about 1.4 ns) left about 0.8 mV on the summing nodes at the end of p2, and that residue changes with the output level, so it moved the p2 reading by several dB either way. A faster OTA read 65 to 71 dB, above its own static gain. With a clock twice as long the reading matched the static gain. The bench now also reads the settled states at the end of p1 and reports the lower of the two, and ota2 went to 187.5 uA with a 60 um input pair, which puts ss_hot at 58.4 dB.
+
+## ota2 bench had drifted from int2
+
+The ota2 bench shorted Cs2's bottom plates to each other in p2, where int2 ties them to vcmo, and its switches lacked int2's fingers. The bench and int2 now share one network subcircuit, and the same was done for ota1 and int1.
+
+## Ratioed SR latch in the comparator
+
+A six-device SR latch after the StrongARM gave 13 wrong codes and 1.07 ns at ss_cold, because the set device fought a keeper and the output rose through a 0.5 um PMOS. It was replaced by a NOR latch driven straight from the StrongARM outputs, with 1 um input NMOS and a weak qb stack, which decides in 0.96 ns at ss_cold.
+
+## SR latches flipped at the precharge edge at ff_hot
+
+With the NOR latch, the losing StrongARM output was pulled up through its latch PMOS while its inner node was still high when the comparator precharged, and the SR latch flipped. Long time steps made it worse. The inner-node precharge devices went from 0.5 to 2 um so that the inner nodes discharge before the outputs. It costs about 40 ps at ss_cold.
+
+## Relaxed options in the comparator bench
+
+The comparator bench costs 8 to 16 CPU-minutes a run at gear and reltol 1e-4. Reltol 1e-3 stopped with 'timestep too small' in the clock path at ss_cold and ss_hot, trtol 20 or a 1 ns step cap let one step span the precharge edge and flip SR latches at ff_hot, reltol 2e-3 moved the middle trip point by 14% of a level, and trapezoidal steps flipped latched comparators. The bench stays at the configuration's options, and its run time is not cut.
+
+## trtol had no effect on the whole modulator
+
+The whole-modulator benches set trtol=20, but ngspice lowers trtol to 1 in any circuit with XSPICE 'A' devices ("Reducing trtol to 1 for xspice 'A' devices"), so every earlier run used trtol 1. The control variable xtrtol overrides that. At tt, xtrtol 7 cut the iterations of a 250 ns cut by 55% but stopped with 'timestep too small' after the reset release, and xtrtol 3 cut them by 40% but let x2 drift from a reltol 1e-4 run by 0.5 mV a clock (6.8 mV after 16 clocks), with the d_cosim instance warning that the analog time fell behind its own at every clkd. The benches keep trtol at ngspice's value and no longer name it.
