@@ -25,7 +25,7 @@ vsrcn srcn cm dc 0 pwl(0 0 {3.75*tclk} 0 {3.75*tclk+100p} -50m)
 rinp srcp inp 100
 rinn srcn inn 100
 
-xbias vdd 0 ibias mode vbp vbpc vbnc vbn vcmi vcmo bias
+xbias vdd 0 ibias mode vbp vbpc vbnc vbn vcmi1 vcmi vcmo bias
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1r p1rb clkq clkd clkgen
 
 * integrator network with the device under test outside it, loop probes

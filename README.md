@@ -2,18 +2,21 @@
 
 This IP is a second-order switched-capacitor delta-sigma modulator with a 4-bit flash quantizer, built at transistor level on the sg13_lv devices of IHP SG13G2 at 1.2 V. It digitises the I or Q baseband of a multi-mode cellular receiver. Wide mode clocks at 64 MHz and converts a 2 MHz band (OSR 16). Narrow mode clocks at 25.6 MHz and converts a 200 kHz band (OSR 64) with the OTA bias cut to about 0.3 of its wide-mode value. Full scale is 1.0 V peak differential around a 0.6 V common mode.
 
-The loop is the low-distortion feed-forward (CIFF) form, so both integrators carry mostly shaped quantization error and the input reaches the quantizer through a passive adder. The 15-unit cap_cmim feedback DAC is driven through data weighted averaging (DWA). A rotating pointer in SystemVerilog selects the units, so their mismatch is shaped out of band and every unit is used equally often. The pointer logic runs inside the ngspice transient through d_cosim and Verilator.
+The loop is the low-distortion feed-forward (CIFF) form, so both integrators carry mostly shaped quantization error and the input reaches the quantizer through a passive adder. The 15-unit cap_cmim feedback DAC, which also samples the input, is driven through data weighted averaging (DWA). A rotating pointer in SystemVerilog selects the units, so their mismatch is shaped out of band and every unit is used equally often. The pointer logic runs inside the ngspice transient through d_cosim and Verilator.
 
 ```
- inp/inn ──┬──[Cs1 14 Cu]──┐              ┌──[Cs2 2 Cu]──┐
-           │               ├─ int1 (ota1) ─┤              ├─ int2 (ota2) ── x2
-           │  DAC 15 Cu ───┘  x1           │              │
-           │                               └──────────────┘
+ inp/inn ──┬──► DAC units 0-13 (sample u in p1) ─┐              ┌──[Cs2 2 Cu]──┐
+           │    DAC units 0-14 (±vref in p2)      ├─ int1 (ota1) ─┤              ├─ int2 (ota2) ── x2
+           │                                      ┘  x1           │              │
+           │                                                      └──────────────┘
            │  adder  u : x1 : x2 = 1 : 2 : 1  ──► flash (15 StrongARM, rppd ladder)
            │                                                    │ raw code
            └────────────── DAC ◄── dacdrv ◄── dwa (SV, d_cosim) ◄┘  ──► t[14:0], s[14:0]
- clk ─► clkgen (p1, p2, early and late phases, clkq, clkd)   ibias, mode ─► bias (mirror bank, vcm)
+ clk ─► clkgen (p1, p2, early and late phases, clkq, clkd)   ibias, mode ─► bias (mirror bank, vcmi1, vcmi2, vcmo)
+ rst_n ─► dwa ─► rst_int ─► integrator resets
 ```
+
+The input is sampled on the DAC's own units. In p1 the bottom plates of units 0 to 13 take the input and unit 14's plates are shorted, and in p2 every unit goes to vref or vss by its select. Only 15 Cu sit on each summing node, which keeps the noise referred to the input low and the first integrator fast. While rst_n is low the pointer logic holds its outputs at zero and both integrators are held empty. The logic registers rst_n on clkd and hands it back as rst_int, so the integrators are released at the edge that registers the first code, which the comparators decided with both integrators at zero.
 
 ## Results
 
@@ -67,7 +70,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | ibias | input | analog | master bias current, 20 uA into the pin |
 | clk | input | digital | 64 MHz (wide) or 25.6 MHz (narrow), 50% duty |
 | mode | input | digital | low for wide mode, high for narrow mode |
-| rst_n | input | digital | low resets the DWA pointer and outputs |
+| rst_n | input | digital | low resets the DWA pointer and outputs and holds both integrators empty |
 | inp, inn | input | analog | 0.6 V common mode, 1.0 V peak differential full scale |
 | t0 to t14 | output | digital | thermometer code that the DAC used |
 | s0 to s14 | output | digital | DAC unit selects |
@@ -81,5 +84,5 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | benches/ | ngspice decks that signoff runs |
 | python/ | SNDR and whole-modulator measurements |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | Python tests, the DWA testbenches and the cosim smoke test |
+| tests/ | Python tests, the DWA testbenches, the cosim smoke test and the planted faults |
 | doc/ | design review, failures and run times |

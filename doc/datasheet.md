@@ -14,7 +14,7 @@ Unless a row says otherwise, figures are for vdd = 1.2 V, vref = 1.0 V, ibias = 
 | Clock | 64 MHz | 25.6 MHz |
 | Signal band | 2 MHz | 200 kHz |
 | Oversampling ratio | 16 | 64 |
-| OTA currents (ota1, ota2) | 1.52 mA, 0.25 mA | 0.47 mA, 0.08 mA |
+| OTA currents (ota1, ota2) | 1.52 mA, 0.32 mA | 0.47 mA, 0.10 mA |
 
 ## Parameters
 
@@ -44,12 +44,16 @@ The loop is the feed-forward second-order form with delaying integrators, x1[n+1
 
 | Capacitor | Units each side |
 |---|---|
-| Cs1, input sampling | 14 Cu |
 | DAC | 15 x 1 Cu |
+| input sampling, on DAC units 0 to 13 | 14 Cu |
 | Ci1 | 15 Cu |
 | Cs2, Ci2 | 2 Cu each |
 | adder u, x1, x2 | 2, 4, 2 Cu |
 
 ## Timing
 
-The clock generator makes non-overlapping phases from the input clock. p1 (clock high) samples the input on Cs1 and x1 on Cs2. p2 (clock low) integrates and drives the DAC. At each rising clock edge the 15 comparators decide on the adder's sum node. clkd, about 2.4 ns after the edge at tt, registers the code in the DWA, and p1r, which starts after clkd, resets the adder and precharges the comparators. The thermometer output t is the registered code, so it always equals what the DAC used.
+The clock generator makes non-overlapping phases from the input clock. p1 (clock high) samples the input on DAC units 0 to 13 and x1 on Cs2, with unit 14's plates shorted. p2 (clock low) integrates and drives every DAC unit to vref or vss by its select. At each rising clock edge the 15 comparators decide on the adder's sum node. clkd, about 2.4 ns after the edge at tt, registers the code in the DWA, and p1r, which starts after clkd, resets the adder and precharges the comparators. The thermometer output t is the registered code, so it always equals what the DAC used.
+
+## Reset
+
+While rst_n is low the pointer logic clears its outputs and both integrators are held empty, with the summing nodes tied to their p2 level and the two outputs of each OTA tied to each other. The logic registers rst_n on clkd and returns it as rst_int, which releases the integrators at the edge that registers the first code. rst_n may be released at any point of the clock.
