@@ -147,8 +147,10 @@ while k < nst - 1
   end
   let k = k + 1
 end
+* The offset keeps its sign, because the offset_ota1 row takes the sigma of
+* the samples.
 let gain_db = db(gmin)
-let offset_mv = 1e3*abs(offset)
+let offset_mv = 1e3*offset
 print gain_db
 print offset_mv
 

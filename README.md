@@ -20,30 +20,34 @@ The input is sampled on the DAC's own units. In p1 the bottom plates of units 0 
 
 ## Results
 
-Figures come from two sets of runs, all on the transistor schematic (nothing is drawn or extracted yet, and the real-number model is not built yet):
+Every figure is on the transistor schematic, nothing is drawn or extracted yet, and the real-number model is not built yet. The runs are:
 
-- Run A: `signoff run signoff/sdm.toml` on commit f35e7fb in a clean clone, stopped after the block benches had finished (the whole-modulator runs of that commit were not used).
-- Run B: `signoff sim signoff/sdm.toml BENCH --corner CORNER` on the tree of the commit that adds this table.
+- Run C: `.ci/run` in a clean clone of commit 1f720bb. Its ota2 bench stopped on a stale bias port list, which the next commit mends, and its comparator and whole-modulator corner runs are listed where they had finished.
+- Run D: `signoff sim signoff/sdm.toml BENCH` on the sources of commit 1f720bb (loop_sine at tt, comparator and tgate at four corners) and of commit 85870e6 (ota2 at four corners).
 
-| Figure | Limit | Result | Worst corner | Source | Run |
-|---|---|---|---|---|---|
-| SNDR, -3 dBFS sine, wide mode, tt | >= 60 dB | 65.7 dB (x1 and x2 peaks 0.12 V and 0.18 V) | tt only | transistors | B* |
-| Power, wide mode, tt | <= 4 mW | 2.90 mW | tt only | transistors | B |
-| Power, narrow mode, tt | <= 1.2 mW | 1.08 mW | tt only | transistors | B |
-| First integrator settling error at 7 ns, half-scale step | <= 1% | 0.84% | ss_hot | schematic | B |
-| In-band noise, narrow mode, input referred (estimate) | <= 50 uV | 48.8 uV | ss_hot | schematic | A (B at ss_hot) |
-| ota1 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 50.9 dB | ss_hot, wide | schematic | A |
-| ota2 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 51.9 dB | ss_hot, wide | schematic | A |
-| ota1 phase margin, p1 and p2 networks | >= 60 deg | 73.1 deg | ff_hot, narrow | schematic | A |
-| ota2 phase margin, p1 and p2 networks | >= 60 deg | 76.4 deg | ff_hot, narrow | schematic | A |
-| ota1 input offset, sigma of 10 samples | stretch | 0.33 mV | tt | schematic | A |
-| Input switch resistance over the rail | <= 500 ohm | 470 ohm | ss_cold | schematic | B |
-| DWA bench failures, reset unknowns | 0, 0 | 0, 0 | RTL | Verilator, Icarus | B |
-| Wide-mode peak SNDR, narrow-mode dynamic range | >= 62 dB, >= 76 dB | not measured | | model, not built | |
-| Mean output error at half-scale DC, tt, ss_cold, ss_hot | <= 0.02 FS | 0.0011 FS | ss_hot | transistors | A* |
-| Integrator output common mode against vcmo, same runs | <= 25 mV | 7.7 mV | ss_cold | transistors | A* |
+The design targets are the margins that the schematic should keep before the first integrator is drawn. They are not rows.
 
-B* is loop_sine run by `signoff sim` on commit aba621a, whose ladder taps were 14 mV apart where the ladder of this commit has 12.2 mV. It took 85 minutes on a loaded machine. A* marks the loop_dc runs of run A, which were left to finish after the signoff process was stopped (about 95 minutes each on a loaded machine), with loop_dc_post.py run on their records by hand. They used the comparator and ladder of commit f35e7fb. The run at ff_hot stopped at 150 ns with 'timestep too small', so the DC rows stay on the open list, and a 280-clock run takes longer than CI can hold. Every open item is listed in signoff/pending with its reason.
+| Figure | Limit | Target | Result | Worst corner | Margin to limit | Run |
+|---|---|---|---|---|---|---|
+| SNDR, -3 dBFS sine, wide mode, tt | >= 60 dB | | 72.5 dB (x1 and x2 peaks 0.124 V and 0.099 V) | tt only | 12.5 dB | D |
+| Power, wide mode, tt | <= 4 mW | 3.2 mW | 2.95 mW | tt only | 1.05 mW | C |
+| Power, narrow mode, tt | <= 1.2 mW | 0.96 mW | 1.08 mW, over the target | tt only | 0.12 mW | C |
+| First integrator settling error at 7 ns, half-scale step | <= 1% | 0.7% | 0.28% | ss_hot | 0.72 | C |
+| In-band noise, narrow mode, input referred (estimate) | <= 50 uV | 40 uV | 29.6 uV | ff_hot | 20.4 uV | C |
+| ota1 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 57.5 dB | ss_hot, wide | 7.5 dB | C |
+| ota2 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 58.4 dB | ss_hot, wide | 8.4 dB | D |
+| ota1 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 73.2 deg | ff_hot, narrow | 13.2 deg | C |
+| ota2 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 72.0 deg | ff_hot, narrow | 12.0 deg | D |
+| Input path, fourteen unit switches in parallel, over the rail | <= 500 ohm | | 377 ohm | ss_cold | 123 ohm | D |
+| Flash threshold scale | 0.9 to 1.1 | | 0.994 to 1.037, no wrong codes | ff_hot | 0.063 | D |
+| Comparator decision on a quarter level | 1 ns (goal) | | 0.98 ns | ss_cold | 0.02 ns | D |
+| ota1 input offset, 10 samples at tt | stretch | | 0.77 mV rms | tt | | C |
+| Comparator offset at the sum node, 10 samples at tt | stretch | 6.0 mV (a quarter level) | 10.4 mV sigma, 3.5 mV rms without one sample | tt | over the budget | C |
+| DWA bench failures, reset unknowns | 0, 0 | | 0, 0 | RTL | | C |
+| Mean output error at half-scale DC, integrator common mode | <= 0.02 FS, <= 25 mV | | not measured, loop_dc times out | | | C |
+| Wide-mode peak SNDR, narrow-mode dynamic range | >= 62 dB, >= 76 dB | | not measured | | model, not built | |
+
+A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV. Nine comparator samples lie within 5.7 mV, but the first reads 29.6 mV and its delay measurement failed, so it may be a misread of the bench rather than a real offset. It has not been investigated yet. The ota1 offset is the rms of the ten samples' offsets. Run C printed them without their sign, so the row's own sigma of that run (0.44 mV) describes the spread of their magnitudes, and the bench now keeps the sign. Every open item is listed in signoff/pending with its reason, and doc/runtime.md gives the run times.
 
 ## Commands
 

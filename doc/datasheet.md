@@ -18,25 +18,26 @@ Unless a row says otherwise, figures are for vdd = 1.2 V, vref = 1.0 V, ibias = 
 
 ## Parameters
 
-Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run A is `signoff run signoff/sdm.toml` on commit f35e7fb in a clean clone, stopped after the block benches. Run B is `signoff sim` of single benches on the tree of the commit that adds this datasheet. Typical values are at tt, wide mode where the mode is not fixed.
+Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run C is `.ci/run` in a clean clone of commit 1f720bb, and run D is `signoff sim` of single benches on the sources of commits 1f720bb and 85870e6 (the README lists which). Typical values are at tt, wide mode where the mode is not fixed.
 
 | Parameter | Min | Typ | Max | Limit | Source and run |
 |---|---|---|---|---|---|
-| Power, wide mode | | 2.90 mW | | <= 4.0 mW | schematic, run B, tt |
-| Power, narrow mode | | 1.08 mW | | <= 1.2 mW | schematic, run B, tt |
-| SNDR, -3 dBFS sine at 750 kHz, wide mode | | 65.7 dB | | >= 60 dB | transistors with the DWA in d_cosim, run B, tt |
+| Power, wide mode | | 2.95 mW | | <= 4.0 mW | schematic, run C, tt |
+| Power, narrow mode | | 1.08 mW | | <= 1.2 mW | schematic, run C, tt |
+| SNDR, -3 dBFS sine at 750 kHz, wide mode | | 72.5 dB | | >= 60 dB | transistors with the DWA in d_cosim, run D, tt |
 | Peak SNDR, wide mode, 2 MHz | | | | >= 62 dB | model, not built yet |
 | Dynamic range, narrow mode, 200 kHz | | | | >= 76 dB | model, not built yet |
-| Input-referred noise, narrow mode, 200 kHz (estimate) | 39.7 uV | 44.0 uV | 48.8 uV | <= 50 uV | schematic, runs A and B, all corners |
-| First integrator error 7 ns after a half-scale step, wide mode | 0.16% | 0.43% | 0.84% | <= 1% | schematic, runs A and B, all corners |
-| ota1 DC gain, lowest over +-0.4 V output, both modes | 50.9 dB | 58.8 dB | 62.9 dB | >= 50 dB | schematic, run A, all corners |
-| ota2 DC gain, lowest over +-0.4 V output, both modes | 51.9 dB | 59.8 dB | 65.0 dB | >= 50 dB | schematic, run A, all corners |
-| ota1 phase margin, p1 and p2 networks, both modes | 73.1 deg | 75.1 deg | 101.1 deg | >= 60 deg | schematic, run A, all corners |
-| ota2 phase margin, p1 and p2 networks, both modes | 76.4 deg | 81.1 deg | 92.8 deg | >= 60 deg | schematic, run A, all corners |
-| ota1 input offset, untrimmed, sigma of 10 samples | | 0.33 mV | | reported | schematic, run A, tt |
-| Input sampling switch resistance over 0 to vdd | 166 ohm | 240 ohm | 470 ohm | <= 500 ohm | schematic, run B, all corners |
-| Mean output error at half-scale DC | 0 FS | 0 FS | 0.0011 FS | <= 0.02 FS | transistors, loop_dc of run A at tt, ss_cold and ss_hot (ff_hot stopped), post script run by hand |
-| Integrator output common mode against vcmo | 2.9 mV | 2.9 mV | 7.7 mV | <= 25 mV | same runs |
+| Input-referred noise, narrow mode, 200 kHz (estimate) | 23.6 uV | 26.4 uV | 29.6 uV | <= 50 uV | schematic, run C, all corners |
+| First integrator error 7 ns after a half-scale step, wide mode | 0.11% | 0.11% | 0.28% | <= 1% | schematic, run C, all corners |
+| ota1 DC gain, lowest over +-0.4 V output, both modes | 57.5 dB | 59.8 dB | 63.1 dB | >= 50 dB | schematic, run C, all corners |
+| ota2 DC gain, lowest over +-0.4 V output, both modes | 58.4 dB | 61.4 dB | 66.1 dB | >= 50 dB | schematic, run D, all corners |
+| ota1 phase margin, p1 and p2 networks, both modes | 73.2 deg | 75.1 deg | 88.2 deg | >= 60 deg | schematic, run C, all corners |
+| ota2 phase margin, p1 and p2 networks, both modes | 72.0 deg | 77.3 deg | 88.2 deg | >= 60 deg | schematic, run D, all corners |
+| ota1 input offset, untrimmed, rms of 10 samples | | 0.77 mV | | reported | schematic, run C, tt |
+| Input path (fourteen unit switches) over 0 to vdd | 121 ohm | 180 ohm | 377 ohm | <= 500 ohm | schematic, run D, all corners |
+| Flash threshold scale | 0.994 | 0.994 | 1.037 | 0.9 to 1.1 | schematic, run D, all corners |
+| Comparator decision time on a quarter level | 0.40 ns | 0.58 ns | 0.98 ns | | schematic, run D, all corners |
+| Mean output error at half-scale DC | | | | <= 0.02 FS | transistors, not measured (loop_dc times out) |
 
 ## Loop
 
