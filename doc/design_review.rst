@@ -161,7 +161,8 @@ for it.
      - Both integrators are held in reset and released by the logic (R23),
        and the whole-modulator benches use gear integration, because trap
        stopped in the clock generator at ss_hot.
-     - loop_mid and reset at every corner
+     - loop_mid completes and meets dc_midlevel at every corner; reset at
+       every corner
    * - R19
      - An OTA bench printed no pm_deg for a network whose operating point was
        off, so one margin could pass alone.
@@ -195,7 +196,8 @@ for it.
      - rst_int is rst_n registered on clkd and handed out by the logic. It
        drives the resets of both integrators, which tie the summing nodes to
        their p2 level and short the outputs together.
-     - own row reset_release, reset bench at every corner
+     - own row reset_release at every corner: 0.21 V at tt, but 0.53 V at
+       ss_cold and 0.52 V at ss_hot, so it stands on the open list
    * - R24
      - Fewer devices alone cannot meet the run-time budget.
      - serious

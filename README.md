@@ -22,7 +22,7 @@ The input is sampled on the DAC's own units. In p1 the bottom plates of units 0 
 
 Every figure is on the transistor schematic, nothing is drawn or extracted yet, and the real-number model is not built yet. The runs are:
 
-- Run C: `.ci/run` in a clean clone of commit 1f720bb. Its ota2 bench stopped on a stale bias port list, which the next commit mends, and its comparator and whole-modulator corner runs are listed where they had finished.
+- Run C: `.ci/run` in a clean clone of commit 1f720bb, which ended SIGNOFF FAIL on two items. Its ota2 bench stopped on a stale bias port list, which commit 85870e6 mends, and reset_release missed at ss_cold and ss_hot, which now stands in signoff/pending.
 - Run D: `signoff sim signoff/sdm.toml BENCH` on the sources of commit 1f720bb (loop_sine at tt, comparator and tgate at four corners) and of commit 85870e6 (ota2 at four corners).
 
 The design targets are the margins that the schematic should keep before the first integrator is drawn. They are not rows.
@@ -43,6 +43,8 @@ The design targets are the margins that the schematic should keep before the fir
 | Comparator decision on a quarter level | 1 ns (goal) | | 0.98 ns | ss_cold | 0.02 ns | D |
 | ota1 input offset, 10 samples at tt | stretch | | 0.77 mV rms | tt | | C |
 | Comparator offset at the sum node, 10 samples at tt | stretch | 6.0 mV (a quarter level) | 10.4 mV sigma, 3.5 mV rms without one sample | tt | over the budget | C |
+| Largest x1 or x2 after rst_n is released late in p1 or mid p2 | <= 0.4 V (own row) | | 0.21 V at tt, 0.53 V at ss_cold, missed | ss_cold | -0.13 V | C |
+| Mean output error at 3/7 V DC over 64 clocks (own row dc_midlevel) | <= 0.02 FS | | 0.0000 FS at tt, ss_cold and ss_hot | | 0.02 FS | C |
 | DWA bench failures, reset unknowns | 0, 0 | | 0, 0 | RTL | | C |
 | Mean output error at half-scale DC, integrator common mode | <= 0.02 FS, <= 25 mV | | not measured, loop_dc times out | | | C |
 | Wide-mode peak SNDR, narrow-mode dynamic range | >= 62 dB, >= 76 dB | | not measured | | model, not built | |

@@ -69,3 +69,22 @@ x2 drifts steadily from the reference, about 0.1 mV a clock with trap and 0.25 m
 | power | 40 wide and 28 narrow | trap | about 17 minutes | default |
 
 The budget of 6 s a clock is not reached. The best figures are 14.6 s a clock with trap and 18.7 s with gear. Three attempts are recorded above: fewer devices (load time an iteration down by about 30%), xtrtol 7 (stopped) and xtrtol 3 (x2 off by 6.8 mV). The 544-clock record is a make target and was not run.
+
+## CI
+
+Run C, `.ci/run` in a clean clone of commit 1f720bb on this 8-core machine, took 89 minutes of wall time and 620 CPU-minutes (user time of the whole run). The minutes of each bench are summed from the start and end times of its run folders.
+
+| Bench | Runs | Minutes summed |
+|---|---|---|
+| loop_dc | 4 | 160 (each stopped at its 40-minute limit) |
+| comparator | 14 | 141 |
+| loop_mid | 4 | 125 |
+| ota1 | 18 | 73 |
+| loop_sine | 1 | 72 |
+| reset | 4 | 47 |
+| settle | 4 | 25 |
+| power | 1 | 20 |
+| noise, tgate, dwa_sim, ota2 | 17 | about 2 (ota2 stopped at once on a stale port list) |
+| sum | | about 665 |
+
+The sum is more than three times the 200 CPU-minutes that a 2-core machine could hold within CI's two hours, so this CI fits only on the 8-core machine. ota2 adds about 15 minutes once its bench runs.
