@@ -158,9 +158,10 @@ for it.
      - The whole modulator stopped at ff_hot with 'timestep too small' while
        both integrators were overloaded after power-up.
      - serious
-     - Both integrators are held in reset and released by the logic (R23),
-       and the whole-modulator benches use gear integration, because trap
-       stopped in the clock generator at ss_hot.
+     - Both integrators are held in reset and released by the logic (R23).
+       The benches that run at every corner (loop_dc, loop_mid, reset) use
+       gear integration, because trap stopped in the clock generator at
+       ss_hot. loop_sine and power run at tt alone and keep trap.
      - loop_mid completes and meets dc_midlevel at every corner; reset at
        every corner
    * - R19
