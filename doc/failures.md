@@ -109,3 +109,7 @@ The comparator bench costs 8 to 16 CPU-minutes a run at gear and reltol 1e-4. Re
 ## trtol had no effect on the whole modulator
 
 The whole-modulator benches set trtol=20, but ngspice lowers trtol to 1 in any circuit with XSPICE 'A' devices ("Reducing trtol to 1 for xspice 'A' devices"), so every earlier run used trtol 1. The control variable xtrtol overrides that. At tt, xtrtol 7 cut the iterations of a 250 ns cut by 55% but stopped with 'timestep too small' after the reset release, and xtrtol 3 cut them by 40% but let x2 drift from a reltol 1e-4 run by 0.5 mV a clock (6.8 mV after 16 clocks), with the d_cosim instance warning that the analog time fell behind its own at every clkd. The benches keep trtol at ngspice's value and no longer name it.
+
+## Damped trapezoidal steps stopped later in the run
+
+Trapezoidal steps with xmu 0.45, a little damping toward backward Euler, got past the point where plain trapezoidal steps stop at ss_hot (151.5 ns) and cost 2% more iterations than plain trapezoidal steps at tt, so they looked like a way to drop gear from the corner loops. Over whole records they still stopped with 'timestep too small': loop_dc at tt at 978 ns, at ss_hot at 667 ns and at ff_hot at 869 ns, and loop_mid at ss_hot at 214 ns and at ff_hot at 994 ns. xmu 0.4 stopped at ss_hot at 230 ns. Every stop falls 3.2 to 4.6 ns after a rising clock edge. A record of all node voltages up to the ss_hot stop of loop_mid shows the last accepted step spanning 0.32 ns across the start of the ckl edge in the clock generator (ckl from 0.41 to 0.66 V, cq0 from 1.15 to 0.79 V in one step), with the stack nodes between the p2 and select devices of the DAC units still ringing by about 1.5 mV from step to step after the select edges. The corner loops keep gear, and the cause in the clock generator is not mended.
