@@ -1,35 +1,39 @@
 Transmission-gate on resistance over the rail
+.include spice/dac.spice
+.include spice/int1_network.spice
+.include spice/int2_network.spice
+
 * input path of the first integrator: the fourteen unit switches in parallel
-xin0 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
-xin1 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
-xin2 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
-xin3 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
-xin4 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
-xin5 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
-xin6 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
-xin7 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
-xin8 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
-xin9 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
-xin10 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
-xin11 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
-xin12 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
-xin13 a b vdd 0 vdd 0 tgate wn=2u wp=4u l=0.3u
+xin0 a b vdd 0 vdd 0 dac_input_switch
+xin1 a b vdd 0 vdd 0 dac_input_switch
+xin2 a b vdd 0 vdd 0 dac_input_switch
+xin3 a b vdd 0 vdd 0 dac_input_switch
+xin4 a b vdd 0 vdd 0 dac_input_switch
+xin5 a b vdd 0 vdd 0 dac_input_switch
+xin6 a b vdd 0 vdd 0 dac_input_switch
+xin7 a b vdd 0 vdd 0 dac_input_switch
+xin8 a b vdd 0 vdd 0 dac_input_switch
+xin9 a b vdd 0 vdd 0 dac_input_switch
+xin10 a b vdd 0 vdd 0 dac_input_switch
+xin11 a b vdd 0 vdd 0 dac_input_switch
+xin12 a b vdd 0 vdd 0 dac_input_switch
+xin13 a b vdd 0 vdd 0 dac_input_switch
 vdd vdd 0 {vdd}
 va a 0 0
 vb b a 0.01
 
 * second integrator's sampling switch
-xi2 c d vdd 0 vdd 0 tgate wn=5u wp=10u l=0.3u ngp=2
+xi2 c d vdd 0 vdd 0 int2_switch
 vc c 0 0
 vd d c 0.01
 
 * DAC unit 14 short
-xda e f vdd 0 vdd 0 tgate wn=1u wp=2u l=0.3u
+xda e f vdd 0 vdd 0 dac_short_switch
 ve e 0 0
 vf f e 0.01
 
 * first integrator reset, output short
-xrs g h vdd 0 vdd 0 tgate wn=4u wp=8u l=0.3u ngp=2
+xrs g h vdd 0 vdd 0 int1_output_short
 vg g 0 0
 vh h g 0.01
 

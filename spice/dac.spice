@@ -21,38 +21,47 @@ xu14 vdd vss vref topp topn bp14 bn14 s14 p2 p2b dac_unit
 * input sampling on units 0 to 13, bottom plates released with p1
 * Fourteen in parallel give 380 ohm over the rail at ss_cold, so the input
 * path with its 100 ohm source stays under 0.6 kohm.
-xsp0 inp bp0 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn0 inn bn0 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsp1 inp bp1 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn1 inn bn1 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsp2 inp bp2 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn2 inn bn2 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsp3 inp bp3 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn3 inn bn3 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsp4 inp bp4 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn4 inn bn4 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsp5 inp bp5 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn5 inn bn5 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsp6 inp bp6 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn6 inn bn6 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsp7 inp bp7 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn7 inn bn7 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsp8 inp bp8 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn8 inn bn8 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsp9 inp bp9 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn9 inn bn9 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsp10 inp bp10 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn10 inn bn10 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsp11 inp bp11 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn11 inn bn11 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsp12 inp bp12 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn12 inn bn12 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsp13 inp bp13 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
-xsn13 inn bn13 p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
+xsp0 inp bp0 p1 p1b vdd vss dac_input_switch
+xsn0 inn bn0 p1 p1b vdd vss dac_input_switch
+xsp1 inp bp1 p1 p1b vdd vss dac_input_switch
+xsn1 inn bn1 p1 p1b vdd vss dac_input_switch
+xsp2 inp bp2 p1 p1b vdd vss dac_input_switch
+xsn2 inn bn2 p1 p1b vdd vss dac_input_switch
+xsp3 inp bp3 p1 p1b vdd vss dac_input_switch
+xsn3 inn bn3 p1 p1b vdd vss dac_input_switch
+xsp4 inp bp4 p1 p1b vdd vss dac_input_switch
+xsn4 inn bn4 p1 p1b vdd vss dac_input_switch
+xsp5 inp bp5 p1 p1b vdd vss dac_input_switch
+xsn5 inn bn5 p1 p1b vdd vss dac_input_switch
+xsp6 inp bp6 p1 p1b vdd vss dac_input_switch
+xsn6 inn bn6 p1 p1b vdd vss dac_input_switch
+xsp7 inp bp7 p1 p1b vdd vss dac_input_switch
+xsn7 inn bn7 p1 p1b vdd vss dac_input_switch
+xsp8 inp bp8 p1 p1b vdd vss dac_input_switch
+xsn8 inn bn8 p1 p1b vdd vss dac_input_switch
+xsp9 inp bp9 p1 p1b vdd vss dac_input_switch
+xsn9 inn bn9 p1 p1b vdd vss dac_input_switch
+xsp10 inp bp10 p1 p1b vdd vss dac_input_switch
+xsn10 inn bn10 p1 p1b vdd vss dac_input_switch
+xsp11 inp bp11 p1 p1b vdd vss dac_input_switch
+xsn11 inn bn11 p1 p1b vdd vss dac_input_switch
+xsp12 inp bp12 p1 p1b vdd vss dac_input_switch
+xsn12 inn bn12 p1 p1b vdd vss dac_input_switch
+xsp13 inp bp13 p1 p1b vdd vss dac_input_switch
+xsn13 inn bn13 p1 p1b vdd vss dac_input_switch
 
 * unit 14 P-N short at mid-rail
-xsh14 bp14 bn14 p1 p1b vdd vss tgate wn=1u wp=2u l=0.3u
+xsh14 bp14 bn14 p1 p1b vdd vss dac_short_switch
 .ends dac
+
+* input sampling switch of one unit and side, also measured alone
+.subckt dac_input_switch in plate p1 p1b vdd vss
+xs in plate p1 p1b vdd vss tgate wn=2u wp=4u l=0.3u
+.ends dac_input_switch
+
+.subckt dac_short_switch bp bn p1 p1b vdd vss
+xs bp bn p1 p1b vdd vss tgate wn=1u wp=2u l=0.3u
+.ends dac_short_switch
 
 .subckt dac_unit vdd vss vref topp topn bp bn s p2 p2b
 xcp topp bp cap_cmim w=7.2u l=7.2u

@@ -54,7 +54,7 @@ xtsn topn p2e sumn vss sg13_lv_nmos w=24u l=0.13u ng=4
 * in three clocks at tt, and the summing nodes took ten clocks to recover).
 xrsp sump rst vcms vss sg13_lv_nmos w=8u l=0.3u ng=2 $ takes the DAC's p2 charge within 1 ns
 xrsn sumn rst vcms vss sg13_lv_nmos w=8u l=0.3u ng=2
-xrso outp outn rst rstb vdd vss tgate wn=4u wp=8u l=0.3u ngp=2
+xrso outp outn rst rstb vdd vss int1_output_short
 
 * wire loads
 xwtp topp vss cparasitic c=40f
@@ -64,3 +64,8 @@ xwsn sumn vss cparasitic c=15f
 xwop outp vss cparasitic c=30f
 xwon outn vss cparasitic c=30f
 .ends int1_network
+
+* reset switch across the outputs, also measured alone
+.subckt int1_output_short outp outn rst rstb vdd vss
+xs outp outn rst rstb vdd vss tgate wn=4u wp=8u l=0.3u ngp=2
+.ends int1_output_short

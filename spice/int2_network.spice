@@ -15,10 +15,10 @@ xcin1 sumn outn cap_cmim w=7.2u l=7.2u
 * In p2 the bottoms go to vcmo rather than to each other. A floating pair of
 * bottoms leaves the summing nodes' common mode with nothing to hold it, since
 * this integrator has no DAC.
-xinp inp botp p1 p1b vdd vss tgate wn=5u wp=10u l=0.3u ngp=2
-xinn inn botn p1 p1b vdd vss tgate wn=5u wp=10u l=0.3u ngp=2
-xshp botp vcmo p2 p2b vdd vss tgate wn=5u wp=10u l=0.3u ngp=2
-xshn botn vcmo p2 p2b vdd vss tgate wn=5u wp=10u l=0.3u ngp=2
+xinp inp botp p1 p1b vdd vss int2_switch
+xinn inn botn p1 p1b vdd vss int2_switch
+xshp botp vcmo p2 p2b vdd vss int2_switch
+xshn botn vcmo p2 p2b vdd vss int2_switch
 
 * top plates near vcmi
 xtcp topp p1e vcmi vss sg13_lv_nmos w=1u l=0.13u
@@ -43,3 +43,8 @@ xwon outn vss cparasitic c=20f
 xwsp sump vss cparasitic c=10f
 xwsn sumn vss cparasitic c=10f
 .ends int2_network
+
+* bottom-plate switch of Cs2, also measured alone
+.subckt int2_switch a b en enb vdd vss
+xs a b en enb vdd vss tgate wn=5u wp=10u l=0.3u ngp=2
+.ends int2_switch
