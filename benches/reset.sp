@@ -35,6 +35,27 @@ if x2_late_p1 > swing_v
 end
 print swing_v
 
+* settled states at the rising clock edges, where each p2 has settled
+let x1_settled = 0
+let x2_settled = 0
+let edge = 162.5n
+while edge < 330n
+  meas tran x1_edge find x1 at=$&edge
+  meas tran x2_edge find x2 at=$&edge
+  if x1_edge > x1_settled
+    let x1_settled = x1_edge
+  end
+  if x2_edge > x2_settled
+    let x2_settled = x2_edge
+  end
+  let edge = edge + 15.625n
+end
+let settled_v = x1_settled
+if x2_settled > settled_v
+  let settled_v = x2_settled
+end
+print x1_settled x2_settled settled_v
+
 * release in the middle of p2, 0.75 of a period after that edge
 alterparam trst=174.22n
 reset
@@ -48,5 +69,26 @@ if x2_mid_p2 > swing_v
   let swing_v = x2_mid_p2
 end
 print swing_v
+
+* settled states at the rising clock edges, where each p2 has settled
+let x1_settled = 0
+let x2_settled = 0
+let edge = 162.5n
+while edge < 330n
+  meas tran x1_edge find x1 at=$&edge
+  meas tran x2_edge find x2 at=$&edge
+  if x1_edge > x1_settled
+    let x1_settled = x1_edge
+  end
+  if x2_edge > x2_settled
+    let x2_settled = x2_edge
+  end
+  let edge = edge + 15.625n
+end
+let settled_v = x1_settled
+if x2_settled > settled_v
+  let settled_v = x2_settled
+end
+print x1_settled x2_settled settled_v
 .endc
 .end
