@@ -109,3 +109,21 @@ The comparator bench costs 8 to 16 CPU-minutes a run at gear and reltol 1e-4. Re
 ## trtol had no effect on the whole modulator
 
 The whole-modulator benches set trtol=20, but ngspice lowers trtol to 1 in any circuit with XSPICE 'A' devices ("Reducing trtol to 1 for xspice 'A' devices"), so every earlier run used trtol 1. The control variable xtrtol overrides that. At tt, xtrtol 7 cut the iterations of a 250 ns cut by 55% but stopped with 'timestep too small' after the reset release, and xtrtol 3 cut them by 40% but let x2 drift from a reltol 1e-4 run by 0.5 mV a clock (6.8 mV after 16 clocks), with the d_cosim instance warning that the analog time fell behind its own at every clkd. The benches keep trtol at ngspice's value and no longer name it.
+
+## Reset release swings too far at the slow corners
+
+The reset bench read 0.53 V at ss_cold and 0.52 V at ss_hot against 0.21 V at tt. We reran its late-p1 case with the codes, selects, clock phases and inner nodes saved. The miss is a real integrator state and not an excursion of the charge transfer. At ss_cold the first code after the release is 15, so x1 ends the first p2 at -0.47 V and x2 ends the next one at -0.42 V. The 0.53 V peak is x1 swinging on from -0.47 V at the start of the second transfer. At tt the first code is 12 and x1 ends the first p2 at -0.12 V. The tt figure of 0.21 V is not from the release at all. It is the DAC's -1 kick during the last p2 in reset, which the bench's window also covers.
+
+Two things raise the first code at ss. The reset does not hold x1 at zero. The summing-node reset switches drain the DAC's -1 charge with a time constant of about 3 ns at ss_cold, so x1 still reads +0.12 V when the comparators decide (+0.03 V at tt), and the adder gains two levels from it. The flash also decides three levels high at ss_cold and ss_hot when its input is right, and its decisions in the clocks before the release are worse (all ones, all zeros and inverted codes at ss_hot). This happens while the common-mode levels are still recovering from power-up. At the release vcmo sits at 0.75 to 0.80 V instead of 0.57 V, and the x1 common mode at 0.87 to 1.1 V. The outputs rise to the rail during the supply ramp, and we think the Cs2, adder and CMFB refresh caps then carry that level into vcmo every clock. The reset bench now also prints the largest x1 and x2 at the rising clock edges, where every p2 has settled (settled_v). They read 0.47 V at ss_cold and 0.43 V at ss_hot, against 0.14 V at tt and ff_hot. Not fixed. Three attempts follow.
+
+## Reset attempt 1: wider summing-node reset switches
+
+The summing-node reset NMOS of the first integrator went from 8 um in 2 fingers to 24 um in 6. In a cut of the late-p1 case to 186 ns, x1 at the first decision fell from 0.117 V to 0.019 V at ss_cold and the kick in reset from 0.285 V to 0.167 V. The first code was still 15 at ss_cold and ss_hot (the adder read 108 mV, about 12 ones), so x1 would still step by about -0.5 V. The change was not kept, and the other rows were not rerun for it.
+
+## Reset attempt 2: stronger output short
+
+The first integrator's output short went from 4/8 um to 12/24 um in 3 and 6 fingers, with the summing-node switches as they were. x1 at the first decision fell to 0.024 V at ss_cold, but the first code was 14. Not kept.
+
+## Reset attempt 3: outputs held at vcmo in reset
+
+Each output of both integrators got a switch to vcmo in reset, beside the wide summing-node switches of attempt 1, so that the common modes would not run to the rail. The OTAs' common-mode current then flowed into vcmo, which rose to 1.09 V at ss_hot, and the ss_cold run stopped with 'timestep too small' in the supply ramp. The first code at ss_hot was 12, but with vcmo that far off it proves nothing. Not kept.
