@@ -6,7 +6,7 @@ BUILD := build
 DWA_RTL := rtl/dwa.sv
 
 .DELETE_ON_ERROR:
-.PHONY: all dwa-sim test check loop-sine loop-long
+.PHONY: all dwa-sim test check loop-sine loop-long crossings
 
 all: $(BUILD)/dwa_cosim.so
 
@@ -61,3 +61,9 @@ loop-sine: all
 # The 544-clock record, too long for CI (several hours)
 loop-long: all
 	signoff sim sweeps/long.toml loop_long --corner tt
+
+# Block benches at the corner crossings, run once outside CI (about three hours of CPU)
+CROSSING_BENCHES := tgate ota1 ota2 comparator settle noise
+
+crossings:
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) -j 2 --out $(BUILD)/crossings
