@@ -62,7 +62,7 @@ loop-sine: all
 loop-long: all
 	signoff sim sweeps/long.toml loop_long --corner tt
 
-# Block benches at the corner crossings, run once outside CI (about three hours of CPU)
+# Block benches at the corner crossings, run once outside CI (about two and a half CPU-hours)
 CROSSING_BENCHES := tgate ota1 ota2 comparator settle noise
 
 crossings:

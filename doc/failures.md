@@ -109,3 +109,7 @@ The comparator bench costs 8 to 16 CPU-minutes a run at gear and reltol 1e-4. Re
 ## trtol had no effect on the whole modulator
 
 The whole-modulator benches set trtol=20, but ngspice lowers trtol to 1 in any circuit with XSPICE 'A' devices ("Reducing trtol to 1 for xspice 'A' devices"), so every earlier run used trtol 1. The control variable xtrtol overrides that. At tt, xtrtol 7 cut the iterations of a 250 ns cut by 55% but stopped with 'timestep too small' after the reset release, and xtrtol 3 cut them by 40% but let x2 drift from a reltol 1e-4 run by 0.5 mV a clock (6.8 mV after 16 clocks), with the d_cosim instance warning that the analog time fell behind its own at every clkd. The benches keep trtol at ngspice's value and no longer name it.
+
+## ota1 gain at fast devices on the low supply
+
+The corner crossings read 43.2 dB (wide) and 39.1 dB (narrow) for ota1_gain with ff devices at 1.14 V and 85 C, against at least 50 dB. The ota1 bench starts its transient from DC paths that hold the common-mode control node at a level computed from vdd alone, which fits the locked corners, where ss goes with 1.14 V and ff with 1.26 V. Fast devices on the low supply start with the output common mode 150 to 210 mV under vcmo, the first step of the ramp is taken before the switched-capacitor loop has brought it back, and the low output's NMOS cascode is in triode there. With the start-up level set for that corner the bench reads 57.6 and 59.5 dB. Not fixed: the bench and the ota2 bench, which takes the same level, are left as they are until the level is made to follow vbn and vcmo.
