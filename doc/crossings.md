@@ -109,7 +109,7 @@ Run Y shows it. It is three runs of ngspice, made on the same day after run X, o
 | 4 | -0.012 V | 0.522 V | 0.202 V | 59 dB |
 | 8 | 0.385 V | 0.536 V | 0.202 V | outside +-0.4 V |
 
-ota2's bench takes its control level from the same formula and starts 170 to 220 mV low at ff_low as well. It passes there, at 56.1 dB, the lowest gain of the crossings, and the share of start-up error in that reading was not measured. The bench is the place to mend it: its control-node source could follow vbn and vcmo instead of vdd. The circuits were not changed, and the benches were not changed either, because the sign-off figures at the locked corners come from them.
+ota2's bench takes its control level from the same formula and starts 170 to 220 mV low at ff_low as well. It passes there, at 56.1 dB, the lowest gain of the crossings, and the share of start-up error in that reading was not measured. We would mend it in the bench, with a control-node source that follows vbn and vcmo instead of vdd. The circuits were not changed, and the benches were not changed either, because the sign-off figures at the locked corners come from them.
 
 ## Not run
 
