@@ -131,3 +131,7 @@ The first integrator's output short went from 4/8 um to 12/24 um in 3 and 6 fing
 ## Reset attempt 3: outputs held at vcmo in reset
 
 Each output of both integrators got a switch to vcmo in reset, beside the wide summing-node switches of attempt 1, so that the common modes would not run to the rail. The OTAs' common-mode current then flowed into vcmo, which rose to 1.09 V at ss_hot, and the ss_cold run stopped with 'timestep too small' in the supply ramp. The first code at ss_hot was 12, but with vcmo that far off it proves nothing. Not kept.
+
+## ota1 gain at fast devices on the low supply
+
+The corner crossings read 43.2 dB (wide) and 39.1 dB (narrow) for ota1_gain with ff devices at 1.14 V and 85 C, against at least 50 dB. The ota1 bench starts its transient from DC paths that hold the common-mode control node at a level computed from vdd alone, which fits the locked corners, where ss goes with 1.14 V and ff with 1.26 V. Fast devices on the low supply start with the output common mode 150 to 210 mV under vcmo, the first step of the ramp is taken before the switched-capacitor loop has brought it back, and the low output's NMOS cascode is in triode there. With the start-up level set for that corner the bench reads 57.6 and 59.5 dB. Not fixed: the bench and the ota2 bench, which takes the same level, are left as they are until the level is made to follow vbn and vcmo.
