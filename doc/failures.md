@@ -135,3 +135,7 @@ Each output of both integrators got a switch to vcmo in reset, beside the wide s
 ## ota1 gain at fast devices on the low supply
 
 The corner crossings read 43.2 dB (wide) and 39.1 dB (narrow) for ota1_gain with ff devices at 1.14 V and 85 C, against at least 50 dB. The ota1 bench starts its transient from DC paths that hold the common-mode control node at a level computed from vdd alone, which fits the locked corners, where ss goes with 1.14 V and ff with 1.26 V. Fast devices on the low supply start with the output common mode 150 to 210 mV under vcmo, the first step of the ramp is taken before the switched-capacitor loop has brought it back, and the low output's NMOS cascode is in triode there. With the start-up level set for that corner the bench reads 57.6 and 59.5 dB. Not fixed: the bench and the ota2 bench, which takes the same level, are left as they are until the level is made to follow vbn and vcmo.
+
+## Gear with a looser truncation tolerance stopped
+
+Gear steps with xtrtol 2 cost 21% fewer iterations than gear alone on a 425 ns cut and kept x1 and x2 within 0.7 mV of the reltol 1e-4 run at tt, so they were tried on whole loop_mid records at every corner. They stopped with 'timestep too small' at ss_cold at 104 ns, at the end of the supply ramp, and at ss_hot at 417 ns, 4.3 ns after a rising clock edge. The corner loops keep gear at ngspice's own truncation tolerance.

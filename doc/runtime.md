@@ -52,11 +52,43 @@ Every setting was checked against the reltol 1e-4 run from the same state over t
 
 x2 drifts steadily from the reference, about 0.1 mV a clock with trap and 0.25 mV with gear, and the drift grows with the tolerance. An error that enters the second integrator is shaped by the first, so it does not move the mean output, but it misses the 2 mV check after about 8 clocks with gear.
 
+## Second study of the integration settings
+
+Run S took the same 425 ns cut of loop_dc (half-scale DC, release at clock 4) on the tree of commit 32c8da0, one ngspice run a setting, with six to eleven other runs on the machine. The counts are from `rusage all`. Accepted points are counted over clocks 8 to 20, the iterations over the whole cut. The deviations are the largest over the first 16 clocks after the release, sampled 0.1 ns before each falling edge of p2, against trapezoidal steps at reltol 1e-4 (plain at tt, xmu 0.45 at ff_hot).
+
+| Settings | Corner | Accepted points a clock | Rejected | Iterations a point | Iterations of the cut | Codes | x1 | x2 |
+|---|---|---|---|---|---|---|---|---|
+| trap, reltol 3e-3 | tt | 204 | 26% | 3.96 | 23,417 | same | 0.3 mV | 4.0 mV |
+| trap, xmu 0.45 | tt | 203 | 25% | 4.07 | 23,858 | same | 0.3 mV | 3.5 mV |
+| trap, xmu 0.45 | ss_hot | 197 | 25% | 4.13 | 23,262 | no reference | | |
+| trap, xmu 0.45 | ff_hot | 199 | 26% | 4.12 | 23,935 | one decision differs, clock 12 | 0.2 mV | 2.1 mV |
+| trap, xmu 0.4 | ss_hot | stopped at 229.6 ns | | | | | | |
+| trap, xtrtol 2 | tt | 149 | 23% | 4.20 | 17,709 | one decision differs, clock 6 | 1.0 mV | 12.1 mV |
+| trap, chgtol 1e-13 | tt | stopped at 119.1 ns | | | | | | |
+| trap, abstol 1e-9 | tt | 204 | 26% | 3.86 | 22,734 | | | |
+| trap, itl4 5 or 30 | tt | 204 | 26% | 3.96 | 23,417 | | | |
+| gear, reltol 3e-3 | tt | 301 | 29% | 3.77 | 33,729 | same | 0.1 mV | 1.4 mV |
+| gear, reltol 3e-3 | ff_hot | 301 | 28% | 3.74 | 33,084 | one decision differs, clock 12 | 1.1 mV | 8.5 mV |
+| gear, xtrtol 2 | tt | 227 | 27% | 4.01 | 26,536 | same | 0.04 mV | 0.7 mV |
+| gear, xtrtol 2 | ss_hot | 217 | 27% | 4.07 | 25,887 | no reference | | |
+| gear, xtrtol 2 | ff_hot | 223 | 27% | 4.04 | 26,167 | one decision differs, clock 12 | 0.5 mV | 7.2 mV |
+| gear, xtrtol 4 | tt | 162 | 23% | 4.27 | 19,435 | same | 0.2 mV | 1.3 mV |
+| gear, xtrtol 4 | ff_hot | 164 | 25% | 4.24 | 20,131 | decisions differ from clock 1 | 1.2 mV | 11.2 mV |
+| trap, reltol 1e-4 (reference) | tt | 729 | 29% | 3.43 | 73,478 | | | |
+| trap, xmu 0.45, reltol 1e-4 (reference) | ff_hot | 705 | 28% | 3.44 | 70,592 | | | |
+
+The iteration limit of a time point (itl4) changed nothing, so the rejected quarter of the points are rejections on truncation error and not on Newton failures. abstol moved the iterations by 3%, and newtrunc changed nothing. The load time of an iteration ranged from 12.3 to 19.9 ms over these runs with the machine's load, so the seconds of a clock carry that spread too.
+
+Gear steps at ff_hot drift from the trapezoidal reference by about 0.5 mV of x2 a clock at every setting, and already by up to 0.7 mV of x1 while the integrators are still held in reset. Part of that is the difference between the two methods rather than an error of the loose settings. A gear reference at reltol 1e-4 was started to tell them apart. At tt every gear setting stays within 1.4 mV of the trapezoidal reference.
+
+The settings that cost less than gear at reltol 3e-3 all stopped with 'timestep too small' on longer records. Damped trapezoidal steps (xmu 0.45) stopped in loop_dc at tt at 978 ns, at ss_hot at 667 ns and at ff_hot at 869 ns, and in loop_mid at ss_hot at 214 ns and at ff_hot at 994 ns. Gear with xtrtol 2 stopped in loop_mid at ss_cold at 104 ns and at ss_hot at 417 ns. Every stop falls 3.2 to 4.6 ns after a rising clock edge, where the delayed edge ckl of the clock generator turns the comparator clock off and the DAC selects have just moved (failure notes). None of these settings is used.
+
 ## Choices
 
 - loop_sine (tt only) and power (tt only) run trap at reltol 3e-3.
 - loop_dc, loop_mid and reset run at every corner and use gear at reltol 3e-3, because trap stopped with 'timestep too small' at ss_hot in the clkq path of the clock generator (ckl, cq0 and cklb all mid-edge when the step collapsed). Gear costs about 40% more iterations.
 - ngspice lowers trtol to 1 in any circuit with XSPICE 'A' devices, so the trtol=20 of the first cut never took effect. The control variable xtrtol overrides it. xtrtol 7 stopped with 'timestep too small' after the reset release at tt, and xtrtol 3 moved x2 too far (table above). Neither is used.
+- Run S found no cheaper setting that completes whole records. Damped trapezoidal steps (xmu 0.45) and gear with xtrtol 2 cost 21 to 30% fewer iterations than gear at the corners, and both stopped with 'timestep too small' within 1 us at three of the four corners.
 
 ## Record lengths
 
@@ -68,7 +100,7 @@ x2 drifts steadily from the reference, about 0.1 mV a clock with trap and 0.25 m
 | reset | two runs of 21 clocks | gear | about 12 minutes | 20 |
 | power | 40 wide and 28 narrow | trap | about 17 minutes | default |
 
-The budget of 6 s a clock is not reached. The best figures are 14.6 s a clock with trap and 18.7 s with gear. Three attempts are recorded above: fewer devices (load time an iteration down by about 30%), xtrtol 7 (stopped) and xtrtol 3 (x2 off by 6.8 mV). The 544-clock record is a make target and was not run.
+The budget of 6 s a clock is not reached. The best figures are 14.6 s a clock with trap and 18.7 s with gear. The attempts are recorded above: fewer devices (load time an iteration down by about 30%), xtrtol 7 (stopped), xtrtol 3 (x2 off by 6.8 mV), and in run S damped trapezoidal steps and gear with xtrtol 2 (both stopped on longer records). The 544-clock record is a make target and was not run.
 
 ## CI
 
