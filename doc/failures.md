@@ -138,4 +138,4 @@ The corner crossings read 43.2 dB (wide) and 39.1 dB (narrow) for ota1_gain with
 
 ## Gear with a looser truncation tolerance stopped
 
-Gear steps with xtrtol 2 cost 21% fewer iterations than gear alone on a 425 ns cut and kept x1 and x2 within 0.7 mV of the reltol 1e-4 run at tt, so they were tried on whole loop_mid records at every corner. They stopped with 'timestep too small' at ss_cold at 104 ns, at the end of the supply ramp, and at ss_hot at 417 ns, 4.3 ns after a rising clock edge. The corner loops keep gear at ngspice's own truncation tolerance.
+Gear steps with xtrtol 2 cost 21% fewer iterations than gear alone on a 425 ns cut and kept x1 and x2 within 0.7 mV of the reltol 1e-4 run at tt, so they were tried on whole loop_mid records at every corner. They stopped with 'timestep too small' at ss_cold at 104 ns, 3.6 ns after the first rising clock edge, and at ss_hot at 417 ns, 4.7 ns after a rising clock edge. The corner loops keep gear at ngspice's own truncation tolerance.

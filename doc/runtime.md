@@ -81,7 +81,7 @@ The iteration limit of a time point (itl4) changed nothing, so the rejected quar
 
 Gear steps at ff_hot drift from the trapezoidal reference by about 0.5 mV of x2 a clock at every setting, and already by up to 0.7 mV of x1 while the integrators are still held in reset. Part of that is the difference between the two methods rather than an error of the loose settings. A gear reference at reltol 1e-4 was started to tell them apart. At tt every gear setting stays within 1.4 mV of the trapezoidal reference.
 
-The settings that cost less than gear at reltol 3e-3 all stopped with 'timestep too small' on longer records. Damped trapezoidal steps (xmu 0.45) stopped in loop_dc at tt at 978 ns, at ss_hot at 667 ns and at ff_hot at 869 ns, and in loop_mid at ss_hot at 214 ns and at ff_hot at 994 ns. Gear with xtrtol 2 stopped in loop_mid at ss_cold at 104 ns and at ss_hot at 417 ns. Every stop falls 3.2 to 4.6 ns after a rising clock edge, where the delayed edge ckl of the clock generator turns the comparator clock off and the DAC selects have just moved (failure notes). None of these settings is used.
+The settings that cost less than gear at reltol 3e-3 all stopped with 'timestep too small' on longer records. Damped trapezoidal steps (xmu 0.45) stopped in loop_dc at tt at 978 ns, at ss_hot at 667 ns and at ff_hot at 869 ns, and in loop_mid at ss_hot at 214 ns and at ff_hot at 994 ns. Gear with xtrtol 2 stopped in loop_mid at ss_cold at 104 ns and at ss_hot at 417 ns. Every stop falls 3.2 to 4.7 ns after a rising clock edge, where the delayed edge ckl of the clock generator turns the comparator clock off and the DAC selects have just moved (failure notes). None of these settings is used.
 
 ## Choices
 
