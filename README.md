@@ -24,6 +24,7 @@ Every figure is on the transistor schematic, nothing is drawn or extracted yet, 
 
 - Run C: `.ci/run` in a clean clone of commit 1f720bb, which ended SIGNOFF FAIL on two items. Its ota2 bench stopped on a stale bias port list, which commit 85870e6 mends, and reset_release missed at ss_cold and ss_hot, which now stands in signoff/pending.
 - Run D: `signoff sim signoff/sdm.toml BENCH` on the sources of commit 1f720bb (loop_sine at tt, comparator and tgate at four corners) and of commit 85870e6 (ota2 at four corners).
+- Run R: `signoff sim signoff/sdm.toml reset` at four corners on the sources of commit 022b11b, which adds the settled states to the reset bench and changes no circuit.
 
 The design targets are the margins that the schematic should keep before the first integrator is drawn. They are not rows.
 
@@ -43,13 +44,17 @@ The design targets are the margins that the schematic should keep before the fir
 | Comparator decision on a quarter level | 1 ns (goal) | | 0.98 ns | ss_cold | 0.02 ns | D |
 | ota1 input offset, 10 samples at tt | stretch | | 0.77 mV rms | tt | | C |
 | Comparator offset at the sum node, 10 samples at tt | stretch | 6.0 mV (a quarter level) | 10.4 mV sigma, 3.5 mV rms without one sample | tt | over the budget | C |
-| Largest x1 or x2 after rst_n is released late in p1 or mid p2 | <= 0.4 V (own row) | | 0.21 V at tt, 0.53 V at ss_cold, missed | ss_cold | -0.13 V | C |
+| Largest x1 or x2 after rst_n is released late in p1 or mid p2 | <= 0.4 V (own row) | | 0.21 V at tt, 0.53 V at ss_cold, missed (settled states at the clock edges 0.14 V at tt, 0.47 V at ss_cold) | ss_cold | -0.13 V | C, R |
 | Mean output error at 3/7 V DC over 64 clocks (own row dc_midlevel) | <= 0.02 FS | | 0.0000 FS at tt, ss_cold and ss_hot | | 0.02 FS | C |
 | DWA bench failures, reset unknowns | 0, 0 | | 0, 0 | RTL | | C |
 | Mean output error at half-scale DC, integrator common mode | <= 0.02 FS, <= 25 mV | | not measured, loop_dc times out | | | C |
 | Wide-mode peak SNDR, narrow-mode dynamic range | >= 62 dB, >= 76 dB | | not measured | | model, not built | |
 
-A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV. Nine comparator samples lie within 5.7 mV, but the first reads 29.6 mV and its delay measurement failed, so it may be a misread of the bench rather than a real offset. It has not been investigated yet. The ota1 offset is the rms of the ten samples' offsets. Run C printed them without their sign, so the row's own sigma of that run (0.44 mV) describes the spread of their magnitudes, and the bench now keeps the sign. Every open item is listed in signoff/pending with its reason, and doc/runtime.md gives the run times.
+A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV. Nine comparator samples lie within 5.7 mV, but the first reads 29.6 mV and its delay measurement failed, so it may be a misread of the bench rather than a real offset. It has not been investigated yet. The ota1 offset is the rms of the ten samples' offsets. Run C printed them without their sign, so the row's own sigma of that run (0.44 mV) describes the spread of their magnitudes, and the bench now keeps the sign.
+
+The reset miss at the slow corners is a real integrator state. The first code after the release is 15 at ss_cold where about 12 is right, because x1 still holds a residue of the DAC's -1 in reset and the common modes are still recovering from power-up when rst_n is released 69 ns after the supply ramp (the failure notes give the three attempts).
+
+The block benches were also run at five corner crossings outside CI (doc/crossings.md). Every row holds there except ota1_gain with ff devices on the 1.14 V supply, where the ota1 bench starts its common-mode loop too far from its settled level. Every open item is listed in signoff/pending with its reason, and doc/runtime.md gives the run times.
 
 ## Commands
 
@@ -91,4 +96,5 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | python/ | SNDR and whole-modulator measurements |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | Python tests, the DWA testbenches, the cosim smoke test and the planted faults |
-| doc/ | design review, failures and run times |
+| doc/ | design review, failures, run times, corner crossings and the datasheet |
+| sweeps/ | configurations run by make targets outside CI: the long record and the corner crossings |
