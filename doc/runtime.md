@@ -79,7 +79,7 @@ Run S took the same 425 ns cut of loop_dc (half-scale DC, release at clock 4) on
 
 The iteration limit of a time point (itl4) changed nothing, so the rejected quarter of the points are rejections on truncation error and not on Newton failures. abstol moved the iterations by 3%, and newtrunc changed nothing. The load time of an iteration ranged from 12.3 to 19.9 ms over these runs with the machine's load, so the seconds of a clock carry that spread too.
 
-Gear steps at ff_hot drift from the trapezoidal reference by about 0.5 mV of x2 a clock at every setting, and already by up to 0.7 mV of x1 while the integrators are still held in reset. Part of that is the difference between the two methods rather than an error of the loose settings. A gear reference at reltol 1e-4 was started to tell them apart. At tt every gear setting stays within 1.4 mV of the trapezoidal reference.
+Gear steps at ff_hot drift from the trapezoidal reference by about 0.5 mV of x2 a clock at every setting, and already by up to 0.7 mV of x1 while the integrators are still held in reset. Part of that is the difference between the two methods rather than an error of the loose settings. A gear reference at reltol 1e-4 at ff_hot differs from the trapezoidal reference by 3.0 mV of x2 after 16 clocks, with one decision apart, so the 2 mV check sits at the edge of what two reltol 1e-4 runs agree on. Against the gear reference, gear at reltol 3e-3 reads 0.4 mV of x1 and 5.5 mV of x2 with one decision apart, gear with xtrtol 2 reads 0.4 and 4.1 mV with the same codes, and damped trapezoidal steps read 0.2 and 1.0 mV with the same codes. At tt every gear setting stays within 1.4 mV of the trapezoidal reference.
 
 The settings that cost less than gear at reltol 3e-3 all stopped with 'timestep too small' on longer records. Damped trapezoidal steps (xmu 0.45) stopped in loop_dc at tt at 978 ns, at ss_hot at 667 ns and at ff_hot at 869 ns, and in loop_mid at ss_hot at 214 ns and at ff_hot at 994 ns. Gear with xtrtol 2 stopped in loop_mid at ss_cold at 104 ns and at ss_hot at 417 ns. Every stop falls 3.2 to 4.7 ns after a rising clock edge, where the delayed edge ckl of the clock generator turns the comparator clock off and the DAC selects have just moved (failure notes). None of these settings is used.
 
