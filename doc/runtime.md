@@ -76,6 +76,7 @@ Run S took the same 425 ns cut of loop_dc (half-scale DC, release at clock 4) on
 | gear, xtrtol 4 | ff_hot | 164 | 25% | 4.24 | 20,131 | decisions differ from clock 1 | 1.2 mV | 11.2 mV |
 | trap, reltol 1e-4 (reference) | tt | 729 | 29% | 3.43 | 73,478 | | | |
 | trap, xmu 0.45, reltol 1e-4 (reference) | ff_hot | 705 | 28% | 3.44 | 70,592 | | | |
+| gear, reltol 1e-4 (second reference) | ff_hot | 962 | 28% | 3.25 | 90,390 | | | |
 
 The iteration limit of a time point (itl4) changed nothing, so the rejected quarter of the points are rejections on truncation error and not on Newton failures. abstol moved the iterations by 3%, and newtrunc changed nothing. The load time of an iteration ranged from 12.3 to 19.9 ms over these runs with the machine's load, so the seconds of a clock carry that spread too.
 
