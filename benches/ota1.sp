@@ -84,12 +84,17 @@ xcan adn 0 cap_cmim w=7.2u l=7.2u m=4
 * The summing nodes see 100 Mohm to a source and 100 Mohm across Ci, and the
 * control node 100 Mohm to each output and to a source, so that .op starts x1
 * at -0.55 V with the summing nodes at their p2 level, 0.093 V under vcmi1, and
-* the outputs within about 30 mV of vcmo at every corner (vcmi1 and vcmo are
-* fixed fractions of vdd). 1 Gohm would not do, because the input pair leaks
-* 0.1 to 0.3 nA through its gates.
+* the outputs near vcmo. The control node's source follows 3 vbn - 2 vcmo, which
+* puts the node at vbn, where the CMFB holds it with the outputs at vcmo; a
+* level set from vdd alone fitted only the locked pairs of device corner and
+* supply. 1 Gohm would not do, because the input pair leaks 0.1 to 0.3 nA
+* through its gates.
 vbsp bsp 0 {0.211*vdd+0.089}
 vbsn bsn 0 {0.211*vdd-0.461}
-vbcm bcm 0 {0.07-3.6*(vdd-1.14)-0.2*narrow}
+* The .ac passes set the source by hand through vbcm, with vstart at 0.
+bbcm bcm 0 v=v(start)*(3*v(vbn)-2*v(vcmo))+(1-v(start))*v(bcmset)
+vstart start 0 dc 1
+vbcm bcmset 0 dc 0
 rbsp sump bsp 100meg
 rbsn sumn bsn 100meg
 rfbp sump x1p 100meg
@@ -195,6 +200,7 @@ let clkdc[1] = 0
 * Loop gain by Tian's probe, T = (Tv Ti - 1)/(Tv + Ti + 2), from a differential
 * voltage injection and a differential current injection.
 save all
+alter vstart dc = 0
 alter rbsp = 1meg
 alter rbsn = 1meg
 alter rfbp = 1meg

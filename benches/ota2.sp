@@ -48,12 +48,16 @@ xcan adn 0 cap_cmim w=7.2u l=7.2u m=2
 * DC paths for the operating points
 * The summing nodes see 100 Mohm to a source near vcmi and 100 Mohm across Ci,
 * and the control node 100 Mohm to each output and to a source, so that .op
-* starts x2 at -0.55 V with the summing nodes at vcmi and the outputs within
-* about 30 mV of vcmo at every corner (vcmi and vcmo are fixed fractions of
-* vdd). 1 Gohm would not do, because of the input pair's gate leakage.
+* starts x2 at -0.55 V with the summing nodes at vcmi and the outputs near
+* vcmo. The control node's source follows 3 vbn - 2 vcmo, which puts the node
+* at vbn, where the CMFB holds it with the outputs at vcmo. 1 Gohm would not
+* do, because of the input pair's gate leakage.
 vbsp bsp 0 {0.045*vdd+0.275}
 vbsn bsn 0 {0.045*vdd-0.275}
-vbcm bcm 0 {0.07-3.6*(vdd-1.14)-0.2*narrow}
+* The .ac passes set the source by hand through vbcm, with vstart at 0.
+bbcm bcm 0 v=v(start)*(3*v(vbn)-2*v(vcmo))+(1-v(start))*v(bcmset)
+vstart start 0 dc 1
+vbcm bcmset 0 dc 0
 rbsp sump bsp 100meg
 rbsn sumn bsn 100meg
 rfbp sump x2p 100meg
@@ -198,6 +202,7 @@ echo summing nodes, p1 and p2: $&vsp $&vsn V
 * leaves the previous one in place. A network whose operating point is off the
 * transient prints a phase margin of zero.
 save all
+alter vstart dc = 0
 alter rbsp = 1meg
 alter rbsn = 1meg
 alter rfbp = 1meg
