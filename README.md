@@ -54,7 +54,7 @@ A level is 23.9 mV at the comparators, so the plan's budget of a quarter level i
 
 The reset miss at the slow corners is a real integrator state. The first code after the release is 15 at ss_cold where about 12 is right, because x1 still holds a residue of the DAC's -1 in reset and the common modes are still recovering from power-up when rst_n is released 69 ns after the supply ramp (the failure notes give the three attempts).
 
-The block benches were also run at five corner crossings outside CI (doc/crossings.md). Every row holds there except ota1_gain with ff devices on the 1.14 V supply, where the ota1 bench starts its common-mode loop too far from its settled level. Every open item is listed in signoff/pending with its reason, and doc/runtime.md gives the run times.
+The block benches were also run at five corner crossings outside CI (doc/crossings.md). Every row holds there. ota1_gain first missed with ff devices on the 1.14 V supply, because the ota1 bench started its common-mode loop too far from its settled level, and both OTA benches now start it from the bias. Every open item is listed in signoff/pending with its reason, and doc/runtime.md gives the run times.
 
 ## Commands
 

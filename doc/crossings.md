@@ -49,7 +49,7 @@ Each cell gives wide mode, then narrow mode. The phase margins are those of the 
 
 | Figure | Limit | Locked worst | ss_cold_typ | ff_low | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
-| gain_db | >= 50 dB (ota1_gain) | 57.5 (ss_hot, wide) | 59.9, 63.0 | **43.2, 39.1, missed** | 57.2, 59.7 | 61.5, 63.8 | 60.1, 61.1 |
+| gain_db | >= 50 dB (ota1_gain) | 57.5 (ss_hot, wide) | 59.9, 63.0 | 43.2, 39.1, missed in run X; 57.2, 59.5 in run Z | 57.2, 59.7 | 61.5, 63.8 | 60.1, 61.1 |
 | pm_deg, wide | >= 60 deg (ota1_pm) | | 75.8, 86.9 | 74.9, 82.5 | 75.9, 84.8 | 74.2, 83.1 | 75.4, 83.9 |
 | pm_deg, narrow | >= 60 deg (ota1_pm) | 73.2 (ff_hot) | 73.8, 82.3 | 73.8, 80.6 | 74.4, 81.9 | 72.4, 80.3 | 74.1, 81.5 |
 | gbw_mhz, p2 network | no row | | 210, 99 | 169, 80 | 168, 79 | 199, 96 | 162, 75 |
@@ -60,7 +60,7 @@ The offset that the bench prints without mismatch stays under 0.04 mV in magnitu
 
 | Figure | Limit | Locked worst | ss_cold_typ | ff_low | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
-| gain_db | >= 50 dB (ota2_gain) | 58.4 (ss_hot, wide) | 62.5, 66.1 | 56.1, 58.6 | 57.5, 61.1 | 63.9, 65.1 | 59.5, 61.1 |
+| gain_db | >= 50 dB (ota2_gain) | 58.4 (ss_hot, wide) | 62.5, 66.1 | 56.1, 58.6 (run Z: 56.4, 58.9) | 57.5, 61.1 | 63.9, 65.1 | 59.5, 61.1 |
 | pm_deg, wide | >= 60 deg (ota2_pm) | | 78.8, 86.7 | 75.6, 79.8 | 78.0, 83.0 | 76.0, 80.8 | 77.3, 81.5 |
 | pm_deg, narrow | >= 60 deg (ota2_pm) | 72.0 (ff_hot) | 75.3, 80.1 | 72.6, 77.7 | 74.4, 79.1 | 72.4, 77.8 | 74.0, 79.0 |
 | gbw_mhz, p2 network | no row | | 188, 84 | 152, 66 | 152, 67 | 174, 79 | 142, 62 |
@@ -96,7 +96,7 @@ ss_bcs_hot gives the highest noise of any corner run so far, 30.8 uV, because th
 
 ## Misses
 
-One row was missed. ota1_gain reads 43.2 dB in wide mode and 39.1 dB in narrow mode at ff_low, against at least 50 dB. Every other row is met at every crossing, and the comparator makes no wrong code anywhere.
+Run X missed one row. ota1_gain read 43.2 dB in wide mode and 39.1 dB in narrow mode at ff_low, against at least 50 dB. Every other row is met at every crossing, and the comparator makes no wrong code anywhere. The miss came from the bench and is mended (below).
 
 We believe the miss is the bench's and not the OTA's. The ota1 bench starts from an operating point whose DC paths hold the common-mode control node at a source of 0.07 - 3.6 (vdd - 1.14) - 0.2 narrow volts. That formula ties the control level to the supply, which is right where slow devices sit on the low supply and fast ones on the high supply, as at the locked corners. Fast devices on the low supply need a lower control level. At ff_low the transient therefore starts with the outputs' common mode 150 mV (wide) and 210 mV (narrow) under vcmo, the switched-capacitor loop pulls it back with a time constant of about 3.5 clocks, and the first step of the ramp is still 85 mV low. The low output then sits 50 mV above its fold node, its NMOS cascode is in triode, and that step reads 43 dB. The later steps read 57 to 60 dB.
 
@@ -109,7 +109,7 @@ Run Y shows it. It is three runs of ngspice, made on the same day after run X, o
 | 4 | -0.012 V | 0.522 V | 0.202 V | 59 dB |
 | 8 | 0.385 V | 0.536 V | 0.202 V | outside +-0.4 V |
 
-ota2's bench takes its control level from the same formula and starts 170 to 220 mV low at ff_low as well. It passes there, at 56.1 dB, the lowest gain of the crossings, and the share of start-up error in that reading was not measured. We would mend it in the bench, with a control-node source that follows vbn and vcmo instead of vdd. The circuits were not changed, and the benches were not changed either, because the sign-off figures at the locked corners come from them.
+ota2's bench takes its control level from the same formula and starts 170 to 220 mV low at ff_low as well. It passes there, at 56.1 dB, the lowest gain of the crossings, and the share of start-up error in that reading was not measured. Both benches now take the control-node source from the bias itself, at 3 vbn - 2 vcmo, which puts the control node at vbn, where the CMFB holds it with the outputs at vcmo. Run Z is `signoff sim` of the ota1 and ota2 benches at the four locked corners and at ff_low on the tree of commit 1112444. At ff_low ota1 reads 57.2 dB wide and 59.5 dB narrow, and ota2 56.4 and 58.9 dB. At the locked corners the worst figures are as before: ota1 57.6 dB (ss_hot, wide) and 73.2 deg (ff_hot, narrow), ota2 58.4 dB (ss_hot, wide) and 72.0 deg (ff_hot, narrow). No circuit was changed.
 
 ## Not run
 

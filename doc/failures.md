@@ -134,7 +134,7 @@ Each output of both integrators got a switch to vcmo in reset, beside the wide s
 
 ## ota1 gain at fast devices on the low supply
 
-The corner crossings read 43.2 dB (wide) and 39.1 dB (narrow) for ota1_gain with ff devices at 1.14 V and 85 C, against at least 50 dB. The ota1 bench starts its transient from DC paths that hold the common-mode control node at a level computed from vdd alone, which fits the locked corners, where ss goes with 1.14 V and ff with 1.26 V. Fast devices on the low supply start with the output common mode 150 to 210 mV under vcmo, the first step of the ramp is taken before the switched-capacitor loop has brought it back, and the low output's NMOS cascode is in triode there. With the start-up level set for that corner the bench reads 57.6 and 59.5 dB. Not fixed: the bench and the ota2 bench, which takes the same level, are left as they are until the level is made to follow vbn and vcmo.
+The corner crossings read 43.2 dB (wide) and 39.1 dB (narrow) for ota1_gain with ff devices at 1.14 V and 85 C, against at least 50 dB. The ota1 bench starts its transient from DC paths that hold the common-mode control node at a level computed from vdd alone, which fits the locked corners, where ss goes with 1.14 V and ff with 1.26 V. Fast devices on the low supply start with the output common mode 150 to 210 mV under vcmo, the first step of the ramp is taken before the switched-capacitor loop has brought it back, and the low output's NMOS cascode is in triode there. With the start-up level set for that corner the bench reads 57.6 and 59.5 dB. Both OTA benches now take that source from the bias, at 3 vbn - 2 vcmo, so the control node starts at vbn, where the CMFB holds it with the outputs at vcmo. ota1 then reads 57.2 dB wide and 59.5 dB narrow at that crossing, and the locked corners read as before.
 
 ## Gear with a looser truncation tolerance stopped
 
