@@ -18,7 +18,7 @@ Unless a row says otherwise, figures are for vdd = 1.2 V, vref = 1.0 V, ibias = 
 
 ## Parameters
 
-Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run C is `.ci/run` in a clean clone of commit 1f720bb, and run D is `signoff sim` of single benches on the sources of commits 1f720bb and 85870e6 (the README lists which). Typical values are at tt, wide mode where the mode is not fixed.
+Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run C is `.ci/run` in a clean clone of commit 1f720bb, and run D is `signoff sim` of single benches on the sources of commits 1f720bb and 85870e6 (the README lists which). Run R is `signoff sim` of the reset bench at every corner on the sources of commit 022b11b. Typical values are at tt, wide mode where the mode is not fixed.
 
 | Parameter | Min | Typ | Max | Limit | Source and run |
 |---|---|---|---|---|---|
@@ -38,6 +38,7 @@ Each figure names where it comes from: the transistor schematic (no layout is dr
 | Flash threshold scale | 0.994 | 0.994 | 1.037 | 0.9 to 1.1 | schematic, run D, all corners |
 | Comparator decision time on a quarter level | 0.40 ns | 0.58 ns | 0.98 ns | | schematic, run D, all corners |
 | Mean output error at half-scale DC | | | | <= 0.02 FS | transistors, not measured (loop_dc times out) |
+| Largest x1 or x2 after rst_n is released 69 ns after power-up, missed at ss | 0.21 V | 0.21 V | 0.53 V | <= 0.4 V (project row) | transistors, run R, all corners |
 
 ## Loop
 
@@ -58,3 +59,5 @@ The clock generator makes non-overlapping phases from the input clock. p1 (clock
 ## Reset
 
 While rst_n is low the pointer logic clears its outputs and both integrators are held empty, with the summing nodes tied to their p2 level and the two outputs of each OTA tied to each other. The logic registers rst_n on clkd and returns it as rst_int, which releases the integrators at the edge that registers the first code. rst_n may be released at any point of the clock.
+
+Power-up is not yet safe at the slow corners. When rst_n is released 69 ns after the supplies reach their level, the first code is about three levels high at ss_cold and ss_hot, and x1 settles at 0.47 V and 0.43 V after it, outside the +-0.4 V that the integrators are designed for (run R). The common modes are still recovering from power-up at that point. The shortest safe delay from power-up to the release has not been measured.
