@@ -1,24 +1,8 @@
 Flash quantizer on its ladder, adder and clock generator: thresholds, offset and delay
 .include spice/flash.spice
 
-* The deck runs at the configuration's options (gear, reltol 1e-4). Reltol
-* 1e-3 stopped with 'timestep too small' in the clock path at ss_cold and
-* ss_hot, and with trtol 20 or a 1 ns step cap it let one step span the
-* precharge edge and flip SR latches at ff_hot. Reltol 2e-3 moved the middle
-* trip point by 14% of a level, and trapezoidal steps flip latched comparators.
-
 .param fclk=64e6 tper={1/fclk} t0={tper/2+1n}
 .param ucm=0.6 vcmoval=0.55
-
-* u sweep, differential, as set at the clock edges t0 + n*tper: a coarse ramp
-* from -umax to -ufine, a fine ramp through the middle threshold and a coarse
-* ramp to +umax. The delay run sets sweep=0 and puts a square wave of +-uq,
-* changing 1 ns after each edge, on the measured middle threshold.
-.param umax=1.1 ufine=0.1 ncoarse=8 nfine=10
-.param nb={ncoarse} nc={ncoarse+nfine} nd={2*ncoarse+nfine}
-.param sweep=1 ucen=0 uq=0
-.param ua={sweep*(-umax)+(1-sweep)*ucen} ub={sweep*(-ufine)+(1-sweep)*ucen}
-.param uc={sweep*ufine+(1-sweep)*ucen} ud={sweep*umax+(1-sweep)*ucen}
 
 * supplies, the flash on its own source for its current
 vsup vdd 0 {vdd}
@@ -34,10 +18,9 @@ xdrvp2 clk clkm vdd vdd sg13_lv_pmos w=4u l=0.13u
 xclkgen vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1r p1rb clkq clkd clkgen
 
 * u input, 100 ohm each side
-vrampp upr 0 pwl(0 {ucm+ua/2} {t0} {ucm+ua/2} {t0+nb*tper} {ucm+ub/2} {t0+nc*tper} {ucm+uc/2} {t0+nd*tper} {ucm+ud/2})
-vrampn unr 0 pwl(0 {ucm-ua/2} {t0} {ucm-ua/2} {t0+nb*tper} {ucm-ub/2} {t0+nc*tper} {ucm-uc/2} {t0+nd*tper} {ucm-ud/2})
-vsqp upx upr pulse({-uq/2} {uq/2} {t0+1n} 50p 50p {tper-50p} {2*tper})
-vsqn unx unr pulse({uq/2} {-uq/2} {t0+1n} 50p 50p {tper-50p} {2*tper})
+* Each run sets its own u here. The delay run steps it 1 ns after the edge.
+vup upx 0 pulse({ucm} {ucm} {t0} 50p 50p 1 2)
+vun unx 0 pulse({ucm} {ucm} {t0} 50p 50p 1 2)
 rup upx up 100
 run unx un 100
 
@@ -69,6 +52,12 @@ xl12 d12 0 cparasitic c=10f
 xl13 d13 0 cparasitic c=10f
 xl14 d14 0 cparasitic c=10f
 
+* SR latches low at the operating point
+* The operating point may leave a NOR latch anywhere, and the first decision
+* of a probe or of the delay run must start from a known output.
+.ic v(d0)=0 v(d1)=0 v(d2)=0 v(d3)=0 v(d4)=0 v(d5)=0 v(d6)=0 v(d7)=0
++ v(d8)=0 v(d9)=0 v(d10)=0 v(d11)=0 v(d12)=0 v(d13)=0 v(d14)=0
+
 .save v(up) v(un) v(sump) v(sumn) v(clkq) v(vdd) v(vref) i(vflash)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14)
 
@@ -76,44 +65,87 @@ xl14 d14 0 cparasitic c=10f
 set num_threads=1
 let tp = 1/64e6
 let t0 = tp/2 + 1n
-let nsweep = 26
+let nsweep = 14
 let ntap = 15
 
-* sweep, 27 decisions
-* Samples sit 0.1 ns before each edge, where u and the sum node still track
-* and d holds the decision of the edge before.
-let tfirst = t0 - 0.1n
-let tend = t0 + (nsweep + 1)*tp
-tran $&tp $&tend $&tfirst 0.2n
-meas tran iflash avg i(vflash) from=$&tfirst to=$&tend
-let comparator_ua = -iflash/ntap*1e6
-print comparator_ua
-linearize v(up) v(un) v(sump) v(sumn) v(vdd) v(vref) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14)
-let uin = v(up) - v(un)
-let ssum = v(sump) - v(sumn)
-let half = v(vdd)[0]/2
-let vrefv = v(vref)[0]
-let nd = length(uin) - 1
+* run timing
+* Every run starts from the operating point with the adder in reset, tracks u
+* through one p2 and stops 3 ns after the edge, before p1r and the precharge.
+* Runs that cross the precharge edge at a loose tolerance can stop with
+* 'timestep too small' or flip SR latches there (ff_hot, and tt mismatch
+* sample 4), so only the delay run crosses one, at reltol 1e-4.
+let tsum = t0 - 0.1n
+let tprobe = t0 + 3n
+let tjump = t0 + 1n
+let tstop = t0 + tp + 3n
 
-* decisions as bits, bit k of decision j at k*nd + j
+* results that outlive their runs
+* A vector made before the first analysis stays visible from every later
+* plot. One made after it is lost with its plot when the next run starts.
+let nd = nsweep
+let uin = vector(nd)
+let ssum = vector(nd)
 let bits = vector(ntap*nd)
 let j = 0
-while j < nd
-  let bits[0*nd + j] = v(d0)[j + 1] gt half
-  let bits[1*nd + j] = v(d1)[j + 1] gt half
-  let bits[2*nd + j] = v(d2)[j + 1] gt half
-  let bits[3*nd + j] = v(d3)[j + 1] gt half
-  let bits[4*nd + j] = v(d4)[j + 1] gt half
-  let bits[5*nd + j] = v(d5)[j + 1] gt half
-  let bits[6*nd + j] = v(d6)[j + 1] gt half
-  let bits[7*nd + j] = v(d7)[j + 1] gt half
-  let bits[8*nd + j] = v(d8)[j + 1] gt half
-  let bits[9*nd + j] = v(d9)[j + 1] gt half
-  let bits[10*nd + j] = v(d10)[j + 1] gt half
-  let bits[11*nd + j] = v(d11)[j + 1] gt half
-  let bits[12*nd + j] = v(d12)[j + 1] gt half
-  let bits[13*nd + j] = v(d13)[j + 1] gt half
-  let bits[14*nd + j] = v(d14)[j + 1] gt half
+let u = 0
+let upv = 0
+let unv = 0
+let half = 0
+let vrefv = 0
+let ucm = 0.6
+let j7 = 0
+let ulo = 0
+let uhi = 0
+let slo = 0
+let shi = 0
+let um = 0
+let ucen = 0
+let uqv = 0
+let offset_mv = 1e4
+let comparator_ua = 0
+let delay_rise = 1
+let delay_fall = 1
+let delay_ns = 1e9
+
+* sweep, one decision a run at 14 inputs from -1.1 V to +1.1 V
+* The inputs are 1.27 levels apart. A step near one level would put every
+* threshold at the same place between two decisions and read a scale of 1
+* whatever the spacing. u and the sum node are read 0.1 ns before the edge.
+* Gear at reltol 3e-3 took the same decisions as 1e-4. Every operating point
+* skips the plain Newton attempt, which always fails here and costs 100
+* iterations before gmin stepping.
+option method=gear reltol=3e-3 noopiter
+repeat 14
+  let u = -1.1 + 2.2*j/(nd - 1)
+  let upv = ucm + u/2
+  let unv = ucm - u/2
+  alter @vup[pulse] = [ $&upv $&upv $&t0 50p 50p 1 2 ]
+  alter @vun[pulse] = [ $&unv $&unv $&t0 50p 50p 1 2 ]
+  tran 0.1n $&tprobe 0 0.2n
+  meas tran up_sweep find v(up) at=$&tsum
+  meas tran un_sweep find v(un) at=$&tsum
+  meas tran sump_sweep find v(sump) at=$&tsum
+  meas tran sumn_sweep find v(sumn) at=$&tsum
+  let uin[j] = up_sweep - un_sweep
+  let ssum[j] = sump_sweep - sumn_sweep
+  let half = v(vdd)[0]/2
+  let vrefv = v(vref)[0]
+  let last = length(v(d7)) - 1
+  let bits[0*nd + j] = v(d0)[last] gt half
+  let bits[1*nd + j] = v(d1)[last] gt half
+  let bits[2*nd + j] = v(d2)[last] gt half
+  let bits[3*nd + j] = v(d3)[last] gt half
+  let bits[4*nd + j] = v(d4)[last] gt half
+  let bits[5*nd + j] = v(d5)[last] gt half
+  let bits[6*nd + j] = v(d6)[last] gt half
+  let bits[7*nd + j] = v(d7)[last] gt half
+  let bits[8*nd + j] = v(d8)[last] gt half
+  let bits[9*nd + j] = v(d9)[last] gt half
+  let bits[10*nd + j] = v(d10)[last] gt half
+  let bits[11*nd + j] = v(d11)[last] gt half
+  let bits[12*nd + j] = v(d12)[last] gt half
+  let bits[13*nd + j] = v(d13)[last] gt half
+  let bits[14*nd + j] = v(d14)[last] gt half
   let j = j + 1
 end
 
@@ -121,12 +153,12 @@ end
 * A comparator that is high at the first decision or never goes high keeps a
 * trip point far outside the sweep, which spoils the fit and the code check.
 let trip = vector(ntap)
-let strip = vector(ntap)
+let first = vector(ntap)
 let missing = 0
 let k = 0
 while k < ntap
   let trip[k] = 10
-  let strip[k] = 10
+  let first[k] = 0
   let found = 0
   if bits[k*nd] gt 0.5
     let missing = missing + 1
@@ -137,7 +169,7 @@ while k < ntap
     if found lt 0.5
       if bits[k*nd + j] gt 0.5
         let trip[k] = (uin[j - 1] + uin[j])/2
-        let strip[k] = (ssum[j - 1] + ssum[j])/2
+        let first[k] = j
         let found = 1
       end
     end
@@ -149,7 +181,7 @@ while k < ntap
   let k = k + 1
 end
 
-* clocks with a bubble or a bit that disagrees with the trip points
+* codes with a bubble or a bit that disagrees with the trip points
 let wrong_codes = missing
 let j = 0
 while j < nd
@@ -174,7 +206,6 @@ end
 * threshold scale, slope of the trip points against 2m/15 vref
 let sxx = 0
 let sxt = 0
-let st = 0
 let k = 0
 while k < ntap
   let x = 2*(k - 7)/15*vrefv
@@ -188,42 +219,80 @@ let threshold_scale = sxt/sxx
 let ubar = mean(uin)
 let sbar = mean(ssum)
 let attenuation = mean((uin - ubar)*(ssum - sbar))/mean((uin - ubar)*(uin - ubar))
+print threshold_scale wrong_codes attenuation
+print trip
 
-* middle comparator trip point at the sum node
-let offset_mv = strip[7]*1e3
+* middle comparator bracket from the sweep
+* Without one the bisection has nothing to halve, and the offset and delay
+* keep failing values.
+let j7 = first[7]
+if j7 gt 0.5
+  let ulo = uin[j7 - 1]
+  let uhi = uin[j7]
+  let slo = ssum[j7 - 1]
+  let shi = ssum[j7]
+end
 let uqv = 0.25*2/15*vrefv
-let hi = 1.8*half
-let lo = 0.2*half
-let t7 = trip[7]
-set ucenv = "$&t7"
-set uqset = "$&uqv"
-set halfv = "$&half"
-set hiv = "$&hi"
-set lov = "$&lo"
-print threshold_scale wrong_codes offset_mv attenuation
+
+* bisection of the middle trip point, one decision a run
+* The sources are altered in place, so the circuit and its mismatch sample
+* stay as parsed. Six halvings of the sweep's bracket leave 0.5 mV at the sum
+* node. Reltol 1e-3 took the same decisions as 1e-4.
+option method=gear reltol=1e-3
+if j7 gt 0.5
+  repeat 6
+    let um = (ulo + uhi)/2
+    let upv = ucm + um/2
+    let unv = ucm - um/2
+    alter @vup[pulse] = [ $&upv $&upv $&t0 50p 50p 1 2 ]
+    alter @vun[pulse] = [ $&unv $&unv $&t0 50p 50p 1 2 ]
+    tran 0.1n $&tprobe 0 0.2n
+    meas tran sump_probe find v(sump) at=$&tsum
+    meas tran sumn_probe find v(sumn) at=$&tsum
+    let last = length(v(d7)) - 1
+    if v(d7)[last] gt half
+      let uhi = um
+      let shi = sump_probe - sumn_probe
+    else
+      let ulo = um
+      let slo = sump_probe - sumn_probe
+    end
+  end
+  let offset_mv = (slo + shi)/2*1e3
+  let ucen = (ulo + uhi)/2
+end
+print offset_mv
 
 * delay run, a quarter level either side of the middle trip point
-* Edge 1 takes d7 high and edge 2 takes it low. The delay runs from clkq at
-* half swing to d7 within 10% of its final level. Both delays start at a
-* failing 1 s, because a measure that finds no crossing keeps its old value.
-alterparam sweep=0
-alterparam ucen=$ucenv
-alterparam uq=$uqset
-reset
-let tp = 1/64e6
-let t0 = tp/2 + 1n
-let tstop2 = t0 + 2*tp + 3n
-tran 0.1n $&tstop2 0 0.1n
-let delay_rise = 1
-let delay_fall = 1
-let ta = t0 + tp - 1n
-let tb = t0 + 2*tp - 1n
-meas tran delay_rise trig v(clkq) val=$halfv rise=1 td=$&ta targ v(d7) val=$hiv rise=1 td=$&ta
-meas tran delay_fall trig v(clkq) val=$halfv rise=1 td=$&tb targ v(d7) val=$lov fall=1 td=$&tb
-let delay_ns = 1e9*delay_fall
-if delay_rise gt delay_fall
-  let delay_ns = 1e9*delay_rise
+* Edge 0 takes d7 high from its low start and edge 1 takes it low. The delay
+* runs from clkq at half swing to d7 within 10% of its final level. Both
+* delays start at a failing 1 s, because a measure that finds no crossing
+* keeps its old value. The flash current is the average over the clock that
+* ends 3 ns after edge 1, which leaves out the first decision after the
+* operating point.
+option method=gear reltol=1e-4
+if j7 gt 0.5
+  let upa = ucm + (ucen + uqv)/2
+  let upb = ucm + (ucen - uqv)/2
+  let una = ucm - (ucen + uqv)/2
+  let unb = ucm - (ucen - uqv)/2
+  alter @vup[pulse] = [ $&upa $&upb $&tjump 50p 50p 1 2 ]
+  alter @vun[pulse] = [ $&una $&unb $&tjump 50p 50p 1 2 ]
+  tran 0.1n $&tstop 0 0.1n
+  let ta = t0 - 1n
+  let tb = t0 + tp - 1n
+  let hi = 1.8*half
+  let lo = 0.2*half
+  let tclock = t0 + 3n
+  meas tran iflash avg i(vflash) from=$&tclock to=$&tstop
+  let comparator_ua = -iflash/ntap*1e6
+  meas tran delay_rise trig v(clkq) val=$&half rise=1 td=$&ta targ v(d7) val=$&hi rise=1 td=$&ta
+  meas tran delay_fall trig v(clkq) val=$&half rise=1 td=$&tb targ v(d7) val=$&lo fall=1 td=$&tb
+  let delay_ns = 1e9*delay_fall
+  if delay_rise gt delay_fall
+    let delay_ns = 1e9*delay_rise
+  end
 end
-print delay_ns
+print comparator_ua delay_ns
 .endc
 .end
