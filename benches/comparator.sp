@@ -77,7 +77,10 @@ let ntap = 15
 let tsum = t0 - 0.1n
 let tprobe = t0 + 3n
 let tjump = t0 + 1n
-let tstop = t0 + tp + 3n
+let tclock = t0 + tp + 3n
+let tstop = t0 + 2*tp + 3n
+let pw = tp - 50p
+let per = 2*tp
 
 * results that outlive their runs
 * A vector made before the first analysis stays visible from every later
@@ -264,27 +267,27 @@ end
 print offset_mv
 
 * delay run, a quarter level either side of the middle trip point
-* Edge 0 takes d7 high from its low start and edge 1 takes it low. The delay
-* runs from clkq at half swing to d7 within 10% of its final level. Both
-* delays start at a failing 1 s, because a measure that finds no crossing
-* keeps its old value. The flash current is the average over the clock that
-* ends 3 ns after edge 1, which leaves out the first decision after the
-* operating point.
+* Edge 0 leaves d7 low, edge 1 takes it high and edge 2 low again. The first
+* decision after the operating point rose 80 ps later than edge 1 at ss_cold,
+* so it is not timed. The delay runs from clkq at half swing to d7 within 10%
+* of its final level. Both delays start at a failing 1 s, because a measure
+* that finds no crossing keeps its old value. The flash current is the
+* average over the clock from 3 ns after edge 1.
 option method=gear reltol=1e-4
 if j7 gt 0.5
   let upa = ucm + (ucen + uqv)/2
   let upb = ucm + (ucen - uqv)/2
   let una = ucm - (ucen + uqv)/2
   let unb = ucm - (ucen - uqv)/2
-  alter @vup[pulse] = [ $&upa $&upb $&tjump 50p 50p 1 2 ]
-  alter @vun[pulse] = [ $&una $&unb $&tjump 50p 50p 1 2 ]
-  tran 0.1n $&tstop 0 0.1n
-  let ta = t0 - 1n
-  let tb = t0 + tp - 1n
+  alter @vup[pulse] = [ $&upb $&upa $&tjump 50p 50p $&pw $&per ]
+  alter @vun[pulse] = [ $&unb $&una $&tjump 50p 50p $&pw $&per ]
+  tran 0.1n $&tstop 0 0.2n
+  let ta = t0 + tp - 1n
+  let tb = t0 + 2*tp - 1n
   let hi = 1.8*half
   let lo = 0.2*half
-  let tclock = t0 + 3n
-  meas tran iflash avg i(vflash) from=$&tclock to=$&tstop
+  let tfrom = t0 + 3n
+  meas tran iflash avg i(vflash) from=$&tfrom to=$&tclock
   let comparator_ua = -iflash/ntap*1e6
   meas tran delay_rise trig v(clkq) val=$&half rise=1 td=$&ta targ v(d7) val=$&hi rise=1 td=$&ta
   meas tran delay_fall trig v(clkq) val=$&half rise=1 td=$&tb targ v(d7) val=$&lo fall=1 td=$&tb
