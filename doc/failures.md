@@ -104,8 +104,41 @@ With the NOR latch, the losing StrongARM output was pulled up through its latch 
 
 ## Relaxed options in the comparator bench
 
-The comparator bench costs 8 to 16 CPU-minutes a run at gear and reltol 1e-4. Reltol 1e-3 stopped with 'timestep too small' in the clock path at ss_cold and ss_hot, trtol 20 or a 1 ns step cap let one step span the precharge edge and flip SR latches at ff_hot, reltol 2e-3 moved the middle trip point by 14% of a level, and trapezoidal steps flipped latched comparators. The bench stays at the configuration's options, and its run time is not cut.
+The comparator bench cost 8 to 16 CPU-minutes a run at gear and reltol 1e-4. Reltol 1e-3 stopped with 'timestep too small' in the clock path at ss_cold and ss_hot, trtol 20 or a 1 ns step cap let one step span the precharge edge and flip SR latches at ff_hot, reltol 2e-3 moved the middle trip point by 14% of a level, and trapezoidal steps flipped latched comparators. The 14% was one step of the fine ramp, the resolution of that read-out. The bench was later rebuilt around a bisection and now sets its own tolerances (see the entries below).
 
 ## trtol had no effect on the whole modulator
 
 The whole-modulator benches set trtol=20, but ngspice lowers trtol to 1 in any circuit with XSPICE 'A' devices ("Reducing trtol to 1 for xspice 'A' devices"), so every earlier run used trtol 1. The control variable xtrtol overrides that. At tt, xtrtol 7 cut the iterations of a 250 ns cut by 55% but stopped with 'timestep too small' after the reset release, and xtrtol 3 cut them by 40% but let x2 drift from a reltol 1e-4 run by 0.5 mV a clock (6.8 mV after 16 clocks), with the d_cosim instance warning that the analog time fell behind its own at every clkd. The benches keep trtol at ngspice's value and no longer name it.
+
+## Comparator bench threshold scale locked to its ramp
+
+The first comparator bench stepped u by 125 mV a clock in its coarse ramps, close to one level of 133 mV, so every trip point fell at nearly the same place between two decisions and the fit returned the ramp's own spacing. It read 0.99376 at tt, ss_cold and ss_hot alike. A 60-clock ramp at ss_hot, 37 mV a clock, reads 0.951, and its trip points are not evenly spaced. The inner thresholds sit at about 0.84 of their ideal places and the outer ones at 0.96. The sweep now reads 14 inputs 169 mV (1.27 levels) apart, so the thresholds fall at spread places between decisions. A model of the read-out with evenly spaced thresholds puts its error within 4.5% for any scale from 0.9 to 1.1 (1.4% rms), against 7.4% for the first bench, so the figure is still coarse. At ss_hot it reads 0.916 against the 0.951 of the fine ramp, which passes the 0.9 limit with less margin than the circuit has.
+
+## Comparator offset quantised by the fine ramp
+
+The fine ramp stepped u by 20 mV, 3.7 mV at the sum node, so offset_mv could only read halfway points 3.7 mV apart. The bench now bisects the middle trip point in six one-decision runs inside the bracket that the sweep found, which leaves a bracket of 0.5 mV at the sum node. At tt the middle comparator trips at -0.36 mV, where the first bench read 1.82 mV.
+
+## Comparator delay measured off centre
+
+The first bench centred its quarter-level square wave on the quantised trip point, up to 1.8 mV at the sum node away from the true one, so one side had up to 30% more overdrive than the other. The delay run is now centred on the bisected trip point. A version that timed the first decision after the operating point read 1.026 ns at ss_cold against 0.948 ns at a later edge (13 ps more at tt), so edge 0 is again left untimed and the delays are taken at edges 1 and 2.
+
+## Loose tolerances at the precharge edge
+
+A 14-clock sweep at gear and reltol 3e-3 read comparators 9, 12 and 14 high at u = -1.1 V at ff_hot. Their SR latches flipped at the precharge edge after a low decision, and the next decision set them right. At reltol 1e-3 the same sweep stopped with 'timestep too small' at xclkgen.ckb 3.5 ns after an edge, and at reltol 3e-3 the tt mismatch sample 4 stopped the same way at clkm 3.7 ns after an edge. Reltol 1e-4 shows neither, nor does a run that ends before the precharge. The sweep and the bisection are therefore one-decision runs that stop 3 ns after their edge, and only the delay run crosses a precharge edge, at reltol 1e-4. The flips suggest that the latch has little margin against the precharge glitch at ff_hot.
+
+## Probe measures lost their times
+
+Each transient makes a new plot, and a vector made in one plot is no longer found once the next analysis has run. The probe measures asked for a time computed after the sweep and failed with 'no such variable'. Vectors made before the first analysis live in the constants plot and stay visible, so every value that crosses from one run to the next is now made there first.
+
+## Baseline runs took the edited deck
+
+The first bench's runs at ss_hot and ff_hot were started as separate commands while the deck was being rewritten, and each command reads the deck when it starts, so they ran an unfinished new deck. They were repeated from an export of the committed tree.
+
+## PSP missing in direct ngspice runs
+
+A deck run with plain `ngspice -b` outside signoff stopped with 'Unknown model type psp103va', because the kit's OSDI files are loaded by the start-up file that signoff writes. The tolerance experiments ran with SPICE_USERINIT_DIR pointing at a copy of that file.
+
+## The 29.6 mV comparator offset sample
+
+The first mismatch sample at tt read 29.6 mV and its delay measure failed. With the bisection the same sample (seed 1) trips at 18.4 mV at the sum node, so the offset is real and the bench misread its size. The trip lay just past the end of the fine ramp (u = 0.1 V, 18.4 mV at the sum node), so the first bench took the halfway point to the next coarse decision, at u = 0.225 V. Its delay run was then centred 62 mV of u above the trip, both halves of the square wave stayed above it, and d7 never fell. The held and the tracked sum differ by under 2 uV at the trip, so the adder adds nothing to it. The preamplifier output is -10 mV at the trip, and its gain is about 1.0, so about 10 mV of the offset comes from the latch and 8.5 mV from the two input pairs. The preamplifier does not reduce the latch offset, which the small latch devices make large. Ten samples now give a sigma of 7.3 mV, and 3.3 mV without the first, against the quarter-level budget of 6.0 mV.
+
