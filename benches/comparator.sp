@@ -73,7 +73,7 @@ let ntap = 15
 * through one p2 and stops 3 ns after the edge, before p1r and the precharge.
 * Runs that cross the precharge edge at a loose tolerance can stop with
 * 'timestep too small' or flip SR latches there (ff_hot, and tt mismatch
-* sample 4), so only the delay run crosses one, at reltol 1e-4.
+* sample 4), so only the delay run crosses them, at reltol 1e-4.
 let tsum = t0 - 0.1n
 let tprobe = t0 + 3n
 let tjump = t0 + 1n
