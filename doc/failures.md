@@ -116,7 +116,7 @@ The first comparator bench stepped u by 125 mV a clock in its coarse ramps, clos
 
 ## Comparator offset quantised by the fine ramp
 
-The fine ramp stepped u by 20 mV, 3.7 mV at the sum node, so offset_mv could only read halfway points 3.7 mV apart. The bench now bisects the middle trip point in six one-decision runs inside the bracket that the sweep found, which leaves a bracket of 0.5 mV at the sum node. At tt the middle comparator trips at -0.36 mV, where the first bench read 1.82 mV.
+The fine ramp stepped u by 20 mV, 3.7 mV at the sum node, so offset_mv could only read halfway points 3.7 mV apart. The bench now bisects the middle trip point in six one-decision runs inside the bracket that the sweep found, which leaves a bracket of 0.5 mV at the sum node. At tt the middle comparator trips at -0.24 mV, where the first bench read 1.82 mV. The bisection uses the first decision after the operating point. In a run with edges 1 and 2 at 0.6 mV (sum node) either side of the bisected trip point, after a low decision at edge 0, both decided the right way at tt and ss_cold, so the trip point of a running comparator lies within 0.6 mV of the bisected one.
 
 ## Comparator delay measured off centre
 
