@@ -24,6 +24,7 @@ Every figure is on the transistor schematic, nothing is drawn or extracted yet, 
 
 - Run C: `.ci/run` in a clean clone of commit 1f720bb, which ended SIGNOFF FAIL on two items. Its ota2 bench stopped on a stale bias port list, which commit 85870e6 mends, and reset_release missed at ss_cold and ss_hot, which now stands in signoff/pending.
 - Run D: `signoff sim signoff/sdm.toml BENCH` on the sources of commit 1f720bb (loop_sine at tt, comparator and tgate at four corners) and of commit 85870e6 (ota2 at four corners).
+- Run M: `signoff sim signoff/sdm.toml comparator` at four corners and for the ten mismatch samples at tt, on the comparator bench of commit 97fd047, which reads the trip points from one-decision runs and bisects the middle one.
 - Run R: `signoff sim signoff/sdm.toml reset` at four corners on the sources of commit 022b11b, which adds the settled states to the reset bench and changes no circuit.
 
 The design targets are the margins that the schematic should keep before the first integrator is drawn. They are not rows.
@@ -40,17 +41,17 @@ The design targets are the margins that the schematic should keep before the fir
 | ota1 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 73.2 deg | ff_hot, narrow | 13.2 deg | C |
 | ota2 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 72.0 deg | ff_hot, narrow | 12.0 deg | D |
 | Input path, fourteen unit switches in parallel, over the rail | <= 500 ohm | | 377 ohm | ss_cold | 123 ohm | D |
-| Flash threshold scale | 0.9 to 1.1 | | 0.994 to 1.037, no wrong codes | ff_hot | 0.063 | D |
-| Comparator decision on a quarter level | 1 ns (goal) | | 0.98 ns | ss_cold | 0.02 ns | D |
+| Flash threshold scale | 0.9 to 1.1 | | 0.916 to 1.043, no wrong codes (read to within about 4.5%) | ss_hot | 0.016 | M |
+| Comparator decision on a quarter level | 1 ns (goal) | | 0.95 ns | ss_cold | 0.05 ns | M |
 | ota1 input offset, 10 samples at tt | stretch | | 0.77 mV rms | tt | | C |
-| Comparator offset at the sum node, 10 samples at tt | stretch | 6.0 mV (a quarter level) | 10.4 mV sigma, 3.5 mV rms without one sample | tt | over the budget | C |
+| Comparator offset at the sum node, 10 samples at tt | stretch | 6.0 mV (a quarter level) | 7.3 mV sigma, 3.3 mV without one sample | tt | over the budget | M |
 | Largest x1 or x2 after rst_n is released late in p1 or mid p2 | <= 0.4 V (own row) | | 0.21 V at tt, 0.53 V at ss_cold, missed (settled states at the clock edges 0.14 V at tt, 0.47 V at ss_cold) | ss_cold | -0.13 V | C, R |
 | Mean output error at 3/7 V DC over 64 clocks (own row dc_midlevel) | <= 0.02 FS | | 0.0000 FS at tt, ss_cold and ss_hot | | 0.02 FS | C |
 | DWA bench failures, reset unknowns | 0, 0 | | 0, 0 | RTL | | C |
 | Mean output error at half-scale DC, integrator common mode | <= 0.02 FS, <= 25 mV | | not measured, loop_dc times out | | | C |
 | Wide-mode peak SNDR, narrow-mode dynamic range | >= 62 dB, >= 76 dB | | not measured | | model, not built | |
 
-A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV. Nine comparator samples lie within 5.7 mV, but the first reads 29.6 mV and its delay measurement failed, so it may be a misread of the bench rather than a real offset. It has not been investigated yet. The ota1 offset is the rms of the ten samples' offsets. Run C printed them without their sign, so the row's own sigma of that run (0.44 mV) describes the spread of their magnitudes, and the bench now keeps the sign.
+A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV. The comparator sigma of 7.3 mV is over that budget. Nine samples lie within 6.5 mV, and the first trips at 18.4 mV. That offset is real: about 10 mV of it comes from the latch, which the preamplifier (gain about 1.0) does not reduce, and 8.5 mV from the input pairs. The earlier bench read that sample as 29.6 mV, because its trip point lay past the end of the fine ramp. The threshold scale is read from 14 decisions 1.27 levels apart, which leaves the figure within about 4.5% of the true scale. A 60-decision sweep at ss_hot reads 0.951 where the bench reads 0.916, so the row has more margin than it shows. The ota1 offset is the rms of the ten samples' offsets. Run C printed them without their sign, so the row's own sigma of that run (0.44 mV) describes the spread of their magnitudes, and the bench now keeps the sign.
 
 The reset miss at the slow corners is a real integrator state. The first code after the release is 15 at ss_cold where about 12 is right, because x1 still holds a residue of the DAC's -1 in reset and the common modes are still recovering from power-up when rst_n is released 69 ns after the supply ramp (the failure notes give the three attempts).
 

@@ -18,7 +18,7 @@ Unless a row says otherwise, figures are for vdd = 1.2 V, vref = 1.0 V, ibias = 
 
 ## Parameters
 
-Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run C is `.ci/run` in a clean clone of commit 1f720bb, and run D is `signoff sim` of single benches on the sources of commits 1f720bb and 85870e6 (the README lists which). Run R is `signoff sim` of the reset bench at every corner on the sources of commit 022b11b. Typical values are at tt, wide mode where the mode is not fixed.
+Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run C is `.ci/run` in a clean clone of commit 1f720bb, and run D is `signoff sim` of single benches on the sources of commits 1f720bb and 85870e6 (the README lists which). Run M is `signoff sim` of the comparator bench at every corner and for ten mismatch samples on the sources of commit 97fd047. Run R is `signoff sim` of the reset bench at every corner on the sources of commit 022b11b. Typical values are at tt, wide mode where the mode is not fixed.
 
 | Parameter | Min | Typ | Max | Limit | Source and run |
 |---|---|---|---|---|---|
@@ -35,8 +35,9 @@ Each figure names where it comes from: the transistor schematic (no layout is dr
 | ota2 phase margin, p1 and p2 networks, both modes | 72.0 deg | 77.3 deg | 88.2 deg | >= 60 deg | schematic, run D, all corners |
 | ota1 input offset, untrimmed, rms of 10 samples | | 0.77 mV | | reported | schematic, run C, tt |
 | Input path (fourteen unit switches) over 0 to vdd | 121 ohm | 180 ohm | 377 ohm | <= 500 ohm | schematic, run D, all corners |
-| Flash threshold scale | 0.994 | 0.994 | 1.037 | 0.9 to 1.1 | schematic, run D, all corners |
-| Comparator decision time on a quarter level | 0.40 ns | 0.58 ns | 0.98 ns | | schematic, run D, all corners |
+| Flash threshold scale | 0.916 | 0.979 | 1.043 | 0.9 to 1.1 | schematic, run M, all corners (read to within about 4.5%) |
+| Comparator decision time on a quarter level | 0.41 ns | 0.59 ns | 0.95 ns | | schematic, run M, all corners |
+| Comparator offset at the sum node, sigma of 10 samples | | 7.3 mV | | reported | schematic, run M, tt |
 | Mean output error at half-scale DC | | | | <= 0.02 FS | transistors, not measured (loop_dc times out) |
 | Largest x1 or x2 after rst_n is released 69 ns after power-up, missed at ss | 0.21 V | 0.21 V | 0.53 V | <= 0.4 V (project row) | transistors, run R, all corners |
 
