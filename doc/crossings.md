@@ -75,7 +75,7 @@ The offset that the bench prints without mismatch stays under 0.04 mV in magnitu
 | offset_mv, no mismatch | no row | | -1.87 | 1.77 | -1.85 | 1.84 | 1.87 |
 | comparator_ua, each comparator | no row | | 10.5 | 10.7 | 9.3 | 14.5 | 12.2 |
 
-threshold_scale and the offset without mismatch move only when a trip point crosses a sample of the bench's sweep. The fine ramp steps u by 20 mV, which is about 3.6 mV at the sum node, so the offset printed here is half a step either way.
+These comparator figures come from the earlier comparator bench, whose threshold scale was locked to the spacing of its own ramp (failure notes). The crossings were not rerun with the reworked bench. threshold_scale and the offset without mismatch move only when a trip point crosses a sample of the bench's sweep. The fine ramp steps u by 20 mV, which is about 3.6 mV at the sum node, so the offset printed here is half a step either way.
 
 ### settle
 

@@ -120,4 +120,4 @@ Run C, `.ci/run` in a clean clone of commit 1f720bb on this 8-core machine, took
 | noise, tgate, dwa_sim, ota2 | 17 | about 2 (ota2 stopped at once on a stale port list) |
 | sum | | about 665 |
 
-The sum is more than three times the 200 CPU-minutes that a 2-core machine could hold within CI's two hours, so this CI fits only on the 8-core machine. ota2 adds about 15 minutes once its bench runs.
+The reworked comparator bench takes 150 to 161 CPU-seconds a run (run M in the project overview), against 567 to 609 for the bench of run C, so its 14 runs come to about 36 CPU-minutes instead of 141. The sum of run C is more than three times the 200 CPU-minutes that a 2-core machine could hold within CI's two hours, so this CI fits only on the 8-core machine. ota2 adds about 15 minutes once its bench runs.
