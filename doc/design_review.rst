@@ -142,8 +142,10 @@ for it.
        comparators, NOR latches straight from the StrongARM outputs, and the
        thermometer outputs straight from the logic's bridges, which took the
        modulator from 1,251 to 929 MOS devices. Tolerance trials cut
-       iterations but moved x2 by more than 2 mV. The budget of 6 s a clock
-       is not reached.
+       iterations but moved x2 by more than 2 mV, and the damped
+       trapezoidal and loose gear settings that cost less stopped on whole
+       records. The budget of 6 s a clock is not reached. The comparator
+       bench went from about 10 to under 3 CPU-minutes a run.
      - doc/runtime.md; dc_corners and cm_loops stay on the open list
    * - R17
      - The noise row had 2.4% of margin, because a separate Cs1 refers the
