@@ -105,19 +105,20 @@ The budget of 6 s a clock is not reached. The best figures are 14.6 s a clock wi
 
 ## CI
 
-Run C, `.ci/run` in a clean clone of commit 1f720bb on this 8-core machine, took 89 minutes of wall time and 620 CPU-minutes (user time of the whole run). The minutes of each bench are summed from the start and end times of its run folders.
+Run E, `.ci/run` in a clean clone of commit 766762c on this 8-core machine with an empty HOME, took 79 minutes of wall time and 549 CPU-minutes (user time of the whole run) and ended SIGNOFF OPEN. The minutes of each bench are summed from the start and end times of its run folders. The run of commit 1f720bb (run C) is beside it.
 
-| Bench | Runs | Minutes summed |
-|---|---|---|
-| loop_dc | 4 | 160 (each stopped at its 40-minute limit) |
-| comparator | 14 | 141 |
-| loop_mid | 4 | 125 |
-| ota1 | 18 | 73 |
-| loop_sine | 1 | 72 |
-| reset | 4 | 47 |
-| settle | 4 | 25 |
-| power | 1 | 20 |
-| noise, tgate, dwa_sim, ota2 | 17 | about 2 (ota2 stopped at once on a stale port list) |
-| sum | | about 665 |
+| Bench | Runs | Minutes summed, run E | Minutes summed, run C |
+|---|---|---|---|
+| loop_dc | 4 | 160 (each stopped at its 40-minute limit) | 160 (the same) |
+| loop_mid | 4 | 119 | 125 |
+| ota1 | 18 | 66 | 73 |
+| loop_sine | 1 | 65 | 72 |
+| reset | 4 | 44 | 47 |
+| comparator | 14 | 40 | 141 |
+| settle | 4 | 24 | 25 |
+| power | 1 | 17 | 20 |
+| ota2 | 8 | 14 | stopped at once on a stale port list |
+| noise, tgate, dwa_sim | 9 | about 1 | about 2 |
+| sum | | about 550 | about 665 |
 
-The reworked comparator bench takes 150 to 161 CPU-seconds a run (run M in the project overview), against 567 to 609 for the bench of run C, so its 14 runs come to about 36 CPU-minutes instead of 141. The sum of run C is more than three times the 200 CPU-minutes that a 2-core machine could hold within CI's two hours, so this CI fits only on the 8-core machine. ota2 adds about 15 minutes once its bench runs.
+The sum is still more than twice the 200 CPU-minutes that a 2-core machine could hold within CI's two hours, so this CI fits only on the 8-core machine. The whole-modulator benches make up about 400 of the 550 minutes.
