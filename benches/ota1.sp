@@ -1,5 +1,6 @@
 First OTA in its own integrator: gain, offset, loop phase margins
 .include spice/int1_network.spice
+.include spice/int2_network.spice
 .param narrow=0
 .param tclk={15.625n + narrow*23.4375n}
 .csparam tc={tclk}
@@ -67,16 +68,17 @@ xcm vdd 0 x1p x1n cmfb vcmo vbn p1 p1b p2 p2b cmfb
 
 * next stages: Cs2 samples x1 in p1 and goes to vcmo in p2, the adder's x1
 * branch tracks it in p2
-xl2p x1p c2p p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u ngp=2
-xl2n x1n c2n p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u ngp=2
-xl2sp c2p vcmo p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u ngp=2
-xl2sn c2n vcmo p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u ngp=2
+xl2p x1p c2p p1 p1b vdd 0 int2_switch
+xl2n x1n c2n p1 p1b vdd 0 int2_switch
+xl2sp c2p vcmo p2 p2b vdd 0 int2_switch
+xl2sn c2n vcmo p2 p2b vdd 0 int2_switch
 xc2p c2p vcmi2 cap_cmim w=7.2u l=7.2u m=2
 xc2n c2n vcmi2 cap_cmim w=7.2u l=7.2u m=2
-xlap x1p adp p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u
-xlan x1n adn p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u
-xlrp adp vcmo p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
-xlrn adn vcmo p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
+* The adder's x1 branch switches are twice the size of its u and x2 ones.
+xlap x1p adp p2 p2b vdd 0 tgate wn=10u wp=20u l=0.3u
+xlan x1n adn p2 p2b vdd 0 tgate wn=10u wp=20u l=0.3u
+xlrp adp vcmo p1 p1b vdd 0 tgate wn=10u wp=20u l=0.3u
+xlrn adn vcmo p1 p1b vdd 0 tgate wn=10u wp=20u l=0.3u
 xcap adp 0 cap_cmim w=7.2u l=7.2u m=4
 xcan adn 0 cap_cmim w=7.2u l=7.2u m=4
 

@@ -172,3 +172,7 @@ A deck run with plain `ngspice -b` outside signoff stopped with 'Unknown model t
 
 The first mismatch sample at tt read 29.6 mV and its delay measure failed. With the bisection the same sample (seed 1) trips at 18.4 mV at the sum node, so the offset is real and the bench misread its size. The trip lay just past the end of the fine ramp (u = 0.1 V, 18.4 mV at the sum node), so the first bench took the halfway point to the next coarse decision, at u = 0.225 V. Its delay run was then centred 62 mV of u above the trip, both halves of the square wave stayed above it, and d7 never fell. The held and the tracked sum differ by under 2 uV at the trip, so the adder adds nothing to it. The preamplifier output is -10 mV at the trip, and its gain is about 1.0, so about 10 mV of the offset comes from the latch and 8.5 mV from the two input pairs. The preamplifier does not reduce the latch offset, which the small latch devices make large. Ten samples now give a sigma of 7.3 mV, and 3.3 mV without the first, against the quarter-level budget of 6.0 mV.
 
+
+## ota1 bench loaded x1 with the adder's smaller switches
+
+The ota1 bench drew the adder's x1 branch with 5/10 um switches, the size of the adder's u and x2 branches, where the adder's x1 branch has 10/20 um, so ota1 saw a lighter p2 load than in the modulator. The bench now draws the x1 branch at the adder's size and takes Cs2's switches from the second integrator's netlist. `signoff sim signoff/sdm.toml ota1` at the four corners on the mended bench reads a lowest gain of 57.8 dB (ss_hot, wide) and a lowest phase margin of 73.3 deg (ff_hot, narrow), against 57.6 dB and 73.2 deg before. The adder's switch size is still written twice, in the adder and in this bench.
