@@ -4,15 +4,20 @@ Whole modulator, reset released late in p1 and in the middle of p2
 .include spice/flash.spice
 .include spice/sdm.spice
 
-* Gear steps, because trapezoidal steps stopped in the clock generator at
-* ss_hot.
-.option bypass=1 method=gear reltol=3e-3
+* Against reltol 1e-4 runs over the first 16 clocks, trapezoidal steps at
+* reltol 3e-3 kept x1 within 0.3 mV and x2 within 1.6 to 4.0 mV, with at most
+* one decision apart.
+.option bypass=1 method=trap reltol=3e-3
 
 * Half-scale DC, so the DAC's -1 while the logic is in reset would step x1 by
 * about 1.5 V if the integrators were let go before the first code.
 .param narrow=0 fclk=64e6 tramp=100n
 .param u=0.5
-.param trst=168.75n
+
+* rst_n is held for the 12 clocks of start-up after the supply ramp. The bias
+* lines settle about 4 clocks after the ramp, and the common-mode loops then
+* need the rest to bring both integrators' outputs near vcmo.
+.param trst=293.75n
 
 vsrcp srcp 0 {0.6+u/2}
 vsrcn srcn 0 {0.6-u/2}
@@ -23,12 +28,12 @@ rinn srcn inn 100
 
 .control
 
-* release late in p1, 0.4 of a period after the rising edge at 162.5 ns
-tran 0.5n 330n
+* release late in p1, 0.4 of a period after the rising edge at 287.5 ns
+tran 0.5n 430n
 let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
 let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
-meas tran x1_late_p1 max x1 from=150n to=330n
-meas tran x2_late_p1 max x2 from=150n to=330n
+meas tran x1_late_p1 max x1 from=293.75n to=430n
+meas tran x2_late_p1 max x2 from=293.75n to=430n
 let swing_v = x1_late_p1
 if x2_late_p1 > swing_v
   let swing_v = x2_late_p1
@@ -38,8 +43,8 @@ print swing_v
 * settled states at the rising clock edges, where each p2 has settled
 let x1_settled = 0
 let x2_settled = 0
-let edge = 162.5n
-while edge < 330n
+let edge = 287.5n
+while edge < 430n
   meas tran x1_edge find x1 at=$&edge
   meas tran x2_edge find x2 at=$&edge
   if x1_edge > x1_settled
@@ -57,13 +62,13 @@ end
 print x1_settled x2_settled settled_v
 
 * release in the middle of p2, 0.75 of a period after that edge
-alterparam trst=174.22n
+alterparam trst=299.22n
 reset
-tran 0.5n 330n
+tran 0.5n 430n
 let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
 let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
-meas tran x1_mid_p2 max x1 from=150n to=330n
-meas tran x2_mid_p2 max x2 from=150n to=330n
+meas tran x1_mid_p2 max x1 from=299.22n to=430n
+meas tran x2_mid_p2 max x2 from=299.22n to=430n
 let swing_v = x1_mid_p2
 if x2_mid_p2 > swing_v
   let swing_v = x2_mid_p2
@@ -73,8 +78,8 @@ print swing_v
 * settled states at the rising clock edges, where each p2 has settled
 let x1_settled = 0
 let x2_settled = 0
-let edge = 162.5n
-while edge < 330n
+let edge = 287.5n
+while edge < 430n
   meas tran x1_edge find x1 at=$&edge
   meas tran x2_edge find x2 at=$&edge
   if x1_edge > x1_settled

@@ -30,7 +30,14 @@ xc8 c7 clkd vdd vss clkgen_inv wn=2u wp=4u
 
 * ck delayed about 3.5 ns, ends evaluation and starts p1r
 xe1 c4 e1 vdd vss clkgen_inv wn=0.3u wp=0.6u l=1u
-xe2 e1 ckl vdd vss clkgen_inv wn=0.3u wp=0.6u l=1u
+xe2 e1 e2 vdd vss clkgen_inv wn=0.3u wp=0.6u l=1u
+
+* The slow edge of e2 is squared up before it reaches the NOR of the comparator
+* clock. Driven straight from the long inverter, that NOR and the p1r gate
+* switched halfway through one long time step, and ngspice stopped there with
+* 'timestep too small'.
+xe3 e2 e3 vdd vss clkgen_inv wn=0.5u wp=1u
+xe4 e3 ckl vdd vss clkgen_inv wn=1u wp=2u
 xe7 ckl cklb vdd vss clkgen_inv wn=0.5u wp=1u
 
 * comparator clock, high from the rising clock edge until p1r

@@ -67,5 +67,5 @@ xwon outn vss cparasitic c=30f
 
 * reset switch across the outputs, also measured alone
 .subckt int1_output_short outp outn rst rstb vdd vss
-xs outp outn rst rstb vdd vss tgate wn=4u wp=8u l=0.3u ngp=2
+xs outp outn rst rstb vdd vss tgate wn=12u wp=24u l=0.3u ngn=3 ngp=6 $ low enough that ota1 barely amplifies a summing-node residue in reset
 .ends int1_output_short

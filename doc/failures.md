@@ -112,13 +112,13 @@ The whole-modulator benches set trtol=20, but ngspice lowers trtol to 1 in any c
 
 ## Damped trapezoidal steps stopped later in the run
 
-Trapezoidal steps with xmu 0.45, a little damping toward backward Euler, got past the point where plain trapezoidal steps stop at ss_hot (151.5 ns) and cost 2% more iterations than plain trapezoidal steps at tt, so they looked like a way to drop gear from the corner loops. Over whole records they still stopped with 'timestep too small': loop_dc at tt at 978 ns, at ss_hot at 667 ns and at ff_hot at 869 ns, and loop_mid at ss_hot at 214 ns and at ff_hot at 994 ns. xmu 0.4 stopped at ss_hot at 230 ns. Every stop falls 3.2 to 4.6 ns after a rising clock edge. A record of all node voltages up to the ss_hot stop of loop_mid shows the last accepted step spanning 0.32 ns across the start of the ckl edge in the clock generator (ckl from 0.41 to 0.66 V, cq0 from 1.15 to 0.79 V in one step), with the stack nodes between the p2 and select devices of the DAC units still ringing by about 1.5 mV from step to step after the select edges. The corner loops keep gear, and the cause in the clock generator is not mended.
+Trapezoidal steps with xmu 0.45, a little damping toward backward Euler, got past the point where plain trapezoidal steps stop at ss_hot (151.5 ns) and cost 2% more iterations than plain trapezoidal steps at tt, so they looked like a way to drop gear from the corner loops. Over whole records they still stopped with 'timestep too small': loop_dc at tt at 978 ns, at ss_hot at 667 ns and at ff_hot at 869 ns, and loop_mid at ss_hot at 214 ns and at ff_hot at 994 ns. xmu 0.4 stopped at ss_hot at 230 ns. Every stop falls 3.2 to 4.6 ns after a rising clock edge. A record of all node voltages up to the ss_hot stop of loop_mid shows the last accepted step spanning 0.32 ns across the start of the ckl edge in the clock generator (ckl from 0.41 to 0.66 V, cq0 from 1.15 to 0.79 V in one step), with the stack nodes between the p2 and select devices of the DAC units still ringing by about 1.5 mV from step to step after the select edges. The corner loops kept gear then. The cause in the clock generator was mended later (the note on the slow ckl edge).
 
 ## Reset release swings too far at the slow corners
 
 The reset bench read 0.53 V at ss_cold and 0.52 V at ss_hot against 0.21 V at tt. We reran its late-p1 case with the codes, selects, clock phases and inner nodes saved. The miss is a real integrator state and not an excursion of the charge transfer. At ss_cold the first code after the release is 15, so x1 ends the first p2 at -0.47 V and x2 ends the next one at -0.42 V. The 0.53 V peak is x1 swinging on from -0.47 V at the start of the second transfer. At tt the first code is 12 and x1 ends the first p2 at -0.12 V. The tt figure of 0.21 V is not from the release at all. It is the DAC's -1 kick during the last p2 in reset, which the bench's window also covers.
 
-Two things raise the first code at ss. The reset does not hold x1 at zero. The summing-node reset switches drain the DAC's -1 charge with a time constant of about 3 ns at ss_cold, so x1 still reads +0.12 V when the comparators decide (+0.03 V at tt), and the adder gains two levels from it. The flash also decides three levels high at ss_cold and ss_hot when its input is right, and its decisions in the clocks before the release are worse (all ones, all zeros and inverted codes at ss_hot). This happens while the common-mode levels are still recovering from power-up. At the release vcmo sits at 0.75 to 0.80 V instead of 0.57 V, and the x1 common mode at 0.87 to 1.1 V. The outputs rise to the rail during the supply ramp, and we think the Cs2, adder and CMFB refresh caps then carry that level into vcmo every clock. The reset bench now also prints the largest x1 and x2 at the rising clock edges, where every p2 has settled (settled_v). They read 0.47 V at ss_cold and 0.43 V at ss_hot, against 0.14 V at tt and ff_hot. Not fixed. Three attempts follow.
+Two things raise the first code at ss. The reset does not hold x1 at zero. The summing-node reset switches drain the DAC's -1 charge with a time constant of about 3 ns at ss_cold, so x1 still reads +0.12 V when the comparators decide (+0.03 V at tt), and the adder gains two levels from it. The flash also decides three levels high at ss_cold and ss_hot when its input is right, and its decisions in the clocks before the release are worse (all ones, all zeros and inverted codes at ss_hot). This happens while the common-mode levels are still recovering from power-up. At the release vcmo sits at 0.75 to 0.80 V instead of 0.57 V, and the x1 common mode at 0.87 to 1.1 V. The outputs rise to the rail during the supply ramp, and we think the Cs2, adder and CMFB refresh caps then carry that level into vcmo every clock. The reset bench now also prints the largest x1 and x2 at the rising clock edges, where every p2 has settled (settled_v). They read 0.47 V at ss_cold and 0.43 V at ss_hot, against 0.14 V at tt and ff_hot. Six attempts follow, and the sixth is kept.
 
 ## Reset attempt 1: wider summing-node reset switches
 
@@ -131,6 +131,26 @@ The first integrator's output short went from 4/8 um to 12/24 um in 3 and 6 fing
 ## Reset attempt 3: outputs held at vcmo in reset
 
 Each output of both integrators got a switch to vcmo in reset, beside the wide summing-node switches of attempt 1, so that the common modes would not run to the rail. The OTAs' common-mode current then flowed into vcmo, which rose to 1.09 V at ss_hot, and the ss_cold run stopped with 'timestep too small' in the supply ramp. The first code at ss_hot was 12, but with vcmo that far off it proves nothing. Not kept.
+
+## Reset attempt 4: control node tied to the outputs in reset
+
+Run U is a set of ngspice runs of the reset bench's late-p1 case, cut short and with every node saved, made from the decks that `signoff sim` writes. In its first pair an NMOS switch tied each integrator's common-mode control node to its shorted outputs during reset, so that the half sinks on that node would hold the outputs at their own gate voltage instead of the rail. The outputs then sat 0.17 V under vcmo for the whole reset, where the sinks balance. Through the adder that pulled the sum node's common mode to 0.03 V, and the first code was 15 again at ss_cold. Not kept.
+
+## What the slow corners were waiting for
+
+The same runs show why the common modes lagged. The bias lines come up slowly after the supply ramp. vbn sits at 0.10 to 0.27 V at the first clock edge and reaches its 0.42 V only about four clocks later at ss_cold, because a 20 uA replica branch charges the gates of every NMOS sink. Until then the sinks are starved and the outputs sit at the rail. A release only 4 clocks after the ramp catches the loop before it has started. Separately, x1 reads 0.18 to 0.20 V at every clock edge in reset at the slow corners, from a summing-node difference of only 15 to 26 mV. ota1 amplifies that difference into its outputs, which the 4/8 um output short holds apart by only about gm times its resistance. So Ci1 sees a Miller-multiplied capacitance, and the reset switches never quite drain the DAC's -1 charge.
+
+## Reset attempt 5: release after start-up
+
+rst_n was held for 12 clocks after the ramp instead of 4, with the circuit unchanged. The common modes had recovered by then, but x1 still carried 0.18 V (ss_cold) and 0.20 V (ss_hot) into the first decision, the first code was 15 at both, and x1 and x2 reached 0.46 and 0.47 V. Not enough alone.
+
+## Reset attempt 6: start-up hold and a stronger output short
+
+The 12-clock hold was kept, and the first integrator's output short went from 4/8 um to 12/24 um as in attempt 2. At ss_hot the run stopped with 'timestep too small' at 198.3 ns, 4.5 ns after a rising clock edge, with ckl halfway up its slow edge and cklb and the comparator-clock NOR switching inside one 0.29 ns step (next note). With that mended, run U reads 0.277 V at ss_hot and 0.271 V at ss_cold for the late-p1 case, x1 in reset falls to 0.06 V, and the first code is 13. Kept, and the reset bench now holds rst_n for those 12 clocks.
+
+## Slow ckl edge stopped the simulator
+
+ckl came straight from the second long inverter of the delay chain (L = 1 um) and drove the NOR of the comparator clock and the p1r gate. Its edge is slow, so the step control took 0.2 to 0.3 ns steps across it, and both fast gates switched inside one of them. Newton then failed at every smaller step down to 6e-22 s. This is the spot where trapezoidal steps stopped at ss_hot, and where damped trapezoidal steps and gear with xtrtol 2 stopped in run S. Two plain inverters now square the edge up before it reaches those gates. With them a 600 ns cut of loop_mid at ss_hot with trapezoidal steps ran to the end in run U, where plain trapezoidal steps had stopped at 151.5 ns before.
 
 ## ota1 gain at fast devices on the low supply
 
