@@ -69,13 +69,13 @@ The offset that the bench prints without mismatch stays under 0.04 mV in magnitu
 
 | Figure | Limit | Locked worst | ss_cold_typ | ff_low | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
-| threshold_scale | 0.9 to 1.1 (threshold_scale) | 1.037 (ff_hot) | 0.994 | 0.994 | 0.994 | 0.994 | 0.994 |
+| threshold_scale | 0.9 to 1.1 (threshold_scale) | 0.916 (ss_hot) | 1.011 | 1.043 | 0.979 | 1.043 | 0.979 |
 | wrong_codes | no row | 0 | 0 | 0 | 0 | 0 | 0 |
-| delay_ns | 1 ns (design goal) | 0.98 (ss_cold) | 0.946 | 0.480 | 0.824 | 0.473 | 0.418 |
-| offset_mv, no mismatch | no row | | -1.87 | 1.77 | -1.85 | 1.84 | 1.87 |
-| comparator_ua, each comparator | no row | | 10.5 | 10.7 | 9.3 | 14.5 | 12.2 |
+| delay_ns | 1 ns (design goal) | | 0.913 | 0.489 | 0.808 | 0.484 | 0.425 |
+| offset_mv, no mismatch | no row | | -0.24 | 0.24 | -0.72 | -0.24 | 0.25 |
+| comparator_ua, each comparator | no row | | 10.5 | 10.8 | 9.3 | 14.5 | 12.3 |
 
-These comparator figures come from the earlier comparator bench, whose threshold scale was locked to the spacing of its own ramp (failure notes). The crossings were not rerun with the reworked bench. threshold_scale and the offset without mismatch move only when a trip point crosses a sample of the bench's sweep. The fine ramp steps u by 20 mV, which is about 3.6 mV at the sum node, so the offset printed here is half a step either way.
+These figures are from run W, `signoff sim sweeps/crossings.toml comparator --samples 0 -j 2` on the tree of commit c43a6f4, with the reworked comparator bench that reads each trip point from its own one-decision runs. The locked worst threshold scale is that of the same bench in CI run E. Every crossing lies inside the range of the locked corners, and the comparator makes no wrong code anywhere.
 
 ### settle
 

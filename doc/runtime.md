@@ -84,6 +84,23 @@ Gear steps at ff_hot drift from the trapezoidal reference by about 0.5 mV of x2 
 
 The settings that cost less than gear at reltol 3e-3 all stopped with 'timestep too small' on longer records. Damped trapezoidal steps (xmu 0.45) stopped in loop_dc at tt at 978 ns, at ss_hot at 667 ns and at ff_hot at 869 ns, and in loop_mid at ss_hot at 214 ns and at ff_hot at 994 ns. Gear with xtrtol 2 stopped in loop_mid at ss_cold at 104 ns and at ss_hot at 417 ns. Every stop falls 3.2 to 4.7 ns after a rising clock edge, where the delayed edge ckl of the clock generator turns the comparator clock off and the DAC selects have just moved (failure notes). None of these settings is used.
 
+## Where the time points fall
+
+Run T took the same 425 ns cut of loop_dc at tt with gear steps at reltol 3e-3, on the tree of commit c43a6f4, alone on the machine and with every node voltage saved. It took 454 s for 6,402 accepted and 2,554 rejected points and 33,729 iterations. Over clocks 8 to 19 a clock held 298 accepted points, spread as follows.
+
+| Time after the rising clock edge | Accepted points | What moves |
+|---|---|---|
+| 0 to 1.25 ns | 84 | comparator clock and regeneration, p2e and p2 falling, p1e and p1 rising |
+| 2.25 to 3.0 ns | 30 | clkd, the selects and the stack nodes of the DAC units |
+| 3.5 to 4.0 ns | 33 | comparator precharge, start of p1r |
+| 7.75 to 9.0 ns | 80 | falling clock edge, p1e and p1 falling, p2e and p2 rising |
+| 9.0 to 11.5 ns | 32 | falling edges of the clkd and ckl delay chain |
+| rest of the clock, about 9 ns | 40 | nothing fast, steps at their 0.5 ns ceiling (the print step of the run) |
+
+Inside the busy parts the steps stay between 7 and 20 ps for up to a nanosecond at a time. Taking at each step the node with the largest curvature, the clock generator's own nodes (p1eb, p2eb, the non-overlap NOR gates and the gates of the phase drivers) lead in every busy part, ahead of the comparator tails and inner nodes. The phase edges take 35 to 65 ps (10 to 90%) on p1e, p1eb, p2eb and clkq. A `perf` profile of a 160 ns cut put 54% of the CPU time in the PSP model's evaluation code, 15% in the maths library that it calls and 26% in ngspice itself.
+
+So the points a clock are set by how many separate edges the clock generator spreads over a clock and how sharp they are. The next cut in run time lies there: phase edges only as fast as the switches need, and the falling edges of the delay chain moved into the falling-edge cluster, where they would add few points of their own. Neither has been tried.
+
 ## Choices
 
 - loop_sine (tt only) and power (tt only) run trap at reltol 3e-3.
