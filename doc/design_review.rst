@@ -161,9 +161,9 @@ for it.
        both integrators were overloaded after power-up.
      - serious
      - Both integrators are held in reset and released by the logic (R23).
-       The benches that run at every corner (loop_dc, loop_mid, reset) use
-       gear integration, because trap stopped in the clock generator at
-       ss_hot. loop_sine and power run at tt alone and keep trap.
+       The slow ckl edge that stopped trapezoidal steps at ss_hot is squared
+       up by two inverters before it drives the comparator-clock and p1r
+       gates, and every whole-modulator bench runs trapezoidal steps.
      - loop_mid completes and meets dc_midlevel at every corner; reset at
        every corner
    * - R19
@@ -198,9 +198,11 @@ for it.
      - serious
      - rst_int is rst_n registered on clkd and handed out by the logic. It
        drives the resets of both integrators, which tie the summing nodes to
-       their p2 level and short the outputs together.
-     - own row reset_release at every corner: 0.21 V at tt, but 0.53 V at
-       ss_cold and 0.52 V at ss_hot, so it stands on the open list
+       their p2 level and short the outputs together. rst_n is held for 12
+       clocks of start-up after the supplies, and the first integrator's
+       output short is strong enough that ota1 does not hold a summing-node
+       residue across Ci1.
+     - own row reset_release at every corner, 0.28 V worst (ss_hot)
    * - R24
      - Fewer devices alone cannot meet the run-time budget.
      - serious

@@ -26,6 +26,7 @@ Every figure is on the transistor schematic, nothing is drawn or extracted yet, 
 - Run D: `signoff sim signoff/sdm.toml BENCH` on the sources of commit 1f720bb (loop_sine at tt, comparator and tgate at four corners) and of commit 85870e6 (ota2 at four corners).
 - Run M: `signoff sim signoff/sdm.toml comparator` at four corners and for the ten mismatch samples at tt, on the comparator bench of commit 97fd047, which reads the trip points from one-decision runs and bisects the middle one.
 - Run R: `signoff sim signoff/sdm.toml reset` at four corners on the sources of commit 022b11b, which adds the settled states to the reset bench and changes no circuit.
+- Run V: `signoff sim signoff/sdm.toml reset loop_mid` at four corners on the sources of commit e722862, which holds rst_n for 12 clocks of start-up, strengthens the first integrator's output short, squares up the ckl edge and runs the corner loops with trapezoidal steps.
 
 The design targets are the margins that the schematic should keep before the first integrator is drawn. They are not rows.
 
@@ -45,15 +46,15 @@ The design targets are the margins that the schematic should keep before the fir
 | Comparator decision on a quarter level | 1 ns (goal) | | 0.95 ns | ss_cold | 0.05 ns | M |
 | ota1 input offset, 10 samples at tt | stretch | | 0.77 mV rms | tt | | C |
 | Comparator offset at the sum node, 10 samples at tt | stretch | 6.0 mV (a quarter level) | 7.3 mV sigma, 3.3 mV without one sample | tt | over the budget | M |
-| Largest x1 or x2 after rst_n is released late in p1 or mid p2 | <= 0.4 V (own row) | | 0.21 V at tt, 0.53 V at ss_cold, missed (settled states at the clock edges 0.14 V at tt, 0.47 V at ss_cold) | ss_cold | -0.13 V | C, R |
-| Mean output error at 3/7 V DC over 64 clocks (own row dc_midlevel) | <= 0.02 FS | | 0.0000 FS at tt, ss_cold and ss_hot | | 0.02 FS | C |
+| Largest x1 or x2 after rst_n is released late in p1 or mid p2, 12 clocks after power-up | <= 0.4 V (own row) | | 0.28 V (settled states at the clock edges 0.25 V) | ss_hot | 0.12 V | V |
+| Mean output error at 3/7 V DC over 64 clocks (own row dc_midlevel) | <= 0.02 FS | | 0.0000 FS at every corner | | 0.02 FS | V |
 | DWA bench failures, reset unknowns | 0, 0 | | 0, 0 | RTL | | C |
 | Mean output error at half-scale DC, integrator common mode | <= 0.02 FS, <= 25 mV | | not measured, loop_dc times out | | | C |
 | Wide-mode peak SNDR, narrow-mode dynamic range | >= 62 dB, >= 76 dB | | not measured | | model, not built | |
 
 A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV. The comparator sigma of 7.3 mV is over that budget. Nine samples lie within 6.5 mV, and the first trips at 18.4 mV. That offset is real: about 10 mV of it comes from the latch, which the preamplifier (gain about 1.0) does not reduce, and 8.5 mV from the input pairs. The earlier bench read that sample as 29.6 mV, because its trip point lay past the end of the fine ramp. The threshold scale is read from 14 decisions 1.27 levels apart, which leaves the figure within about 4.5% of the true scale. A 60-decision sweep at ss_hot reads 0.951 where the bench reads 0.916, so the row has more margin than it shows. The ota1 offset is the rms of the ten samples' offsets. Run C printed them without their sign, so the row's own sigma of that run (0.44 mV) describes the spread of their magnitudes, and the bench now keeps the sign.
 
-The reset miss at the slow corners is a real integrator state. The first code after the release is 15 at ss_cold where about 12 is right, because x1 still holds a residue of the DAC's -1 in reset and the common modes are still recovering from power-up when rst_n is released 69 ns after the supply ramp (the failure notes give the three attempts).
+rst_n must be held low for 12 clocks after the supplies reach their level. The bias lines need about four clocks after the supply ramp, and the common-mode loops need the rest to bring the integrator outputs near vcmo. A release after only four clocks swung x1 to 0.53 V at ss_cold, and the failure notes give the six attempts that led to the hold and to the stronger output short of the first integrator.
 
 The block benches were also run at five corner crossings outside CI (doc/crossings.md). Every row holds there. ota1_gain first missed with ff devices on the 1.14 V supply, because the ota1 bench started its common-mode loop too far from its settled level, and both OTA benches now start it from the bias. Every open item is listed in signoff/pending with its reason, and doc/runtime.md gives the run times.
 
@@ -82,7 +83,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | ibias | input | analog | master bias current, 20 uA into the pin |
 | clk | input | digital | 64 MHz (wide) or 25.6 MHz (narrow), 50% duty |
 | mode | input | digital | low for wide mode, high for narrow mode |
-| rst_n | input | digital | low resets the DWA pointer and outputs and holds both integrators empty |
+| rst_n | input | digital | low resets the DWA pointer and outputs and holds both integrators empty, and must stay low for 12 clocks after power-up |
 | inp, inn | input | analog | 0.6 V common mode, 1.0 V peak differential full scale |
 | t0 to t14 | output | digital | thermometer code that the DAC used |
 | s0 to s14 | output | digital | DAC unit selects |

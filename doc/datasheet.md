@@ -18,7 +18,7 @@ Unless a row says otherwise, figures are for vdd = 1.2 V, vref = 1.0 V, ibias = 
 
 ## Parameters
 
-Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run C is `.ci/run` in a clean clone of commit 1f720bb, and run D is `signoff sim` of single benches on the sources of commits 1f720bb and 85870e6 (the README lists which). Run M is `signoff sim` of the comparator bench at every corner and for ten mismatch samples on the sources of commit 97fd047. Run R is `signoff sim` of the reset bench at every corner on the sources of commit 022b11b. Typical values are at tt, wide mode where the mode is not fixed.
+Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run C is `.ci/run` in a clean clone of commit 1f720bb, and run D is `signoff sim` of single benches on the sources of commits 1f720bb and 85870e6 (the README lists which). Run M is `signoff sim` of the comparator bench at every corner and for ten mismatch samples on the sources of commit 97fd047. Run V is `signoff sim` of the reset and loop_mid benches at every corner on the sources of commit e722862. Typical values are at tt, wide mode where the mode is not fixed.
 
 | Parameter | Min | Typ | Max | Limit | Source and run |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Each figure names where it comes from: the transistor schematic (no layout is dr
 | Comparator decision time on a quarter level | 0.41 ns | 0.59 ns | 0.95 ns | | schematic, run M, all corners |
 | Comparator offset at the sum node, sigma of 10 samples | | 7.3 mV | | reported | schematic, run M, tt |
 | Mean output error at half-scale DC | | | | <= 0.02 FS | transistors, not measured (loop_dc times out) |
-| Largest x1 or x2 after rst_n is released 69 ns after power-up, missed at ss | 0.21 V | 0.21 V | 0.53 V | <= 0.4 V (project row) | transistors, run R, all corners |
+| Largest x1 or x2 after rst_n is released 12 clocks after power-up | 0.13 V | 0.15 V | 0.28 V | <= 0.4 V (project row) | transistors, run V, all corners |
 
 ## Loop
 
@@ -61,4 +61,4 @@ The clock generator makes non-overlapping phases from the input clock. p1 (clock
 
 While rst_n is low the pointer logic clears its outputs and both integrators are held empty, with the summing nodes tied to their p2 level and the two outputs of each OTA tied to each other. The logic registers rst_n on clkd and returns it as rst_int, which releases the integrators at the edge that registers the first code. rst_n may be released at any point of the clock.
 
-Power-up is not yet safe at the slow corners. When rst_n is released 69 ns after the supplies reach their level, the first code is about three levels high at ss_cold and ss_hot, and x1 settles at 0.47 V and 0.43 V after it, outside the +-0.4 V that the integrators are designed for (run R). The common modes are still recovering from power-up at that point. The shortest safe delay from power-up to the release has not been measured.
+After power-up rst_n must stay low for at least 12 clocks once the supplies have reached their level. The bias lines take about four clocks after the supply ramp, and the common-mode loops take the rest to bring the integrator outputs near vcmo. Released 12 clocks after a 100 ns ramp, late in p1 or in the middle of p2, x1 and x2 stay within 0.28 V at every corner (run V). Released after only four clocks, x1 reached 0.53 V at ss_cold.

@@ -103,8 +103,8 @@ So the points a clock are set by how many separate edges the clock generator spr
 
 ## Choices
 
-- loop_sine (tt only) and power (tt only) run trap at reltol 3e-3.
-- loop_dc, loop_mid and reset run at every corner and use gear at reltol 3e-3, because trap stopped with 'timestep too small' at ss_hot in the clkq path of the clock generator (ckl, cq0 and cklb all mid-edge when the step collapsed). Gear costs about 40% more iterations.
+- Every whole-modulator bench runs trap at reltol 3e-3.
+- The corner loops (loop_dc, loop_mid, reset) used gear until the ckl edge of the clock generator was squared up, because trap stopped with 'timestep too small' at ss_hot where ckl drove the comparator-clock NOR with a slow edge (ckl, cq0 and cklb all mid-edge when the step collapsed, failure notes). Gear costs about 40% more iterations. In run U a 600 ns cut of loop_mid at ss_hot took 34,905 iterations with trap after that change, about 1,090 a clock, where a 430 ns cut of the reset bench at ss_hot with gear took 33,034, about 1,570 a clock. Run V, `signoff sim` of loop_mid and reset at the four corners on the tree that squares ckl up, completed every record with trap.
 - ngspice lowers trtol to 1 in any circuit with XSPICE 'A' devices, so the trtol=20 of the first cut never took effect. The control variable xtrtol overrides it. xtrtol 7 stopped with 'timestep too small' after the reset release at tt, and xtrtol 3 moved x2 too far (table above). Neither is used.
 - Run S found no cheaper setting that completes whole records. Damped trapezoidal steps (xmu 0.45) and gear with xtrtol 2 cost 21 to 30% fewer iterations than gear at the corners, and both stopped with 'timestep too small' within 1 us at three of the four corners.
 
@@ -113,9 +113,9 @@ So the points a clock are set by how many separate edges the clock generator spr
 | Bench | Clocks | Steps | Expected time | minutes |
 |---|---|---|---|---|
 | loop_sine | 280 (24 dropped, 256 kept) | trap | about 70 minutes | 110 |
-| loop_dc | 280 (24 dropped, 256 averaged) | gear | about 90 minutes | 40, so it times out and its rows stay open |
-| loop_mid | 88 (24 dropped, 64 averaged) | gear | about 30 minutes | 40 |
-| reset | two runs of 21 clocks | gear | about 12 minutes | 20 |
+| loop_dc | 280 (24 dropped, 256 averaged) | trap | about 60 minutes | 40, so it times out and its rows stay open |
+| loop_mid | 88 (24 dropped, 64 averaged) | trap | 24 minutes a corner in run V, with 6 to 9 other runs beside it | 40 |
+| reset | two runs of 21 clocks, rst_n held for 12 clocks after the supply ramp | trap | 11 to 12 minutes a corner in run V | 20 |
 | power | 40 wide and 28 narrow | trap | about 17 minutes | default |
 
 The budget of 6 s a clock is not reached. The best figures are 14.6 s a clock with trap and 18.7 s with gear. The attempts are recorded above: fewer devices (load time an iteration down by about 30%), xtrtol 7 (stopped), xtrtol 3 (x2 off by 6.8 mV), and in run S damped trapezoidal steps and gear with xtrtol 2 (both stopped on longer records). The 544-clock record is a make target and was not run.
