@@ -141,11 +141,13 @@ for it.
      - One instance a transistor, one bias and one clock inverter for the 15
        comparators, NOR latches straight from the StrongARM outputs, and the
        thermometer outputs straight from the logic's bridges, which took the
-       modulator from 1,251 to 929 MOS devices. Tolerance trials cut
+       modulator from 1,251 to 933 MOS devices. Tolerance trials cut
        iterations but moved x2 by more than 2 mV, and the damped
        trapezoidal and loose gear settings that cost less stopped on whole
-       records. The budget of 6 s a clock is not reached. The comparator
-       bench went from about 10 to under 3 CPU-minutes a run.
+       records. With the ckl edge squared up, the corner loops run
+       trapezoidal steps, about 30% fewer iterations a clock than gear. The
+       budget of 6 s a clock is not reached. The comparator bench went from
+       about 10 to under 3 CPU-minutes a run.
      - doc/runtime.md; dc_corners and cm_loops stay on the open list
    * - R17
      - The noise row had 2.4% of margin, because a separate Cs1 refers the

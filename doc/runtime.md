@@ -14,8 +14,8 @@ Counted by expanding spice/*.spice from sdm (MOS only).
 | dacdrv | 120 | 64 | thermometer outputs straight from the logic's bridges; select drivers and the reset buffer stay |
 | int1 (DAC, ota1, switches) | 235 | 261 | fourteen input switch pairs on the DAC units, no separate input switches, reset devices |
 | int2 | 57 | 61 | reset devices |
-| others (bias, clkgen, adder) | 164 | 164 | |
-| whole modulator | 1,251 | 929 | |
+| others (bias, clkgen, adder) | 164 | 168 | two inverters that square up ckl |
+| whole modulator | 1,251 | 933 | |
 
 The load time a Newton iteration went from about 16 ms to about 11 ms, 12 us a device.
 
