@@ -11,21 +11,23 @@ xmip modeb mode vdd vdd sg13_lv_pmos w=1u l=0.13u
 xm0t ibias ibias m0 vss sg13_lv_nmos w=40u l=1u ng=8
 xm0b m0 ibias vss vss sg13_lv_nmos w=10u l=1u ng=2
 
-* narrow-mode switch: the 7-unit halves of the bank lose their gate
+* narrow-mode switch: the 7.5-unit halves of the bank lose their gate
 xsw ibias modeb gsw vss sg13_lv_nmos w=1u l=0.3u $ passes the 0.3 to 0.42 V gate line
 xsoff gsw mode vss vss sg13_lv_nmos w=1u l=0.3u
 
-* bank branch to the PMOS source replica, 3 units fixed and 7 switched
-xa3t vbp ibias a3 vss sg13_lv_nmos w=12u l=1u ng=2 $ 3 units of 1u/4u, 2 uA each
-xa3b a3 ibias vss vss sg13_lv_nmos w=3u l=1u
-xa7t vbp gsw a7 vss sg13_lv_nmos w=28u l=1u ng=6
-xa7b a7 gsw vss vss sg13_lv_nmos w=7u l=1u ng=2
+* bank branch to the PMOS source replica, 2.5 units fixed and 7.5 switched
+* Narrow mode keeps a quarter of the bank, because with three units the
+* modulator drew more than its 0.96 mW narrow-mode target.
+xaft vbp ibias afix vss sg13_lv_nmos w=10u l=1u ng=2 $ 2.5 units of 1u/4u, 2 uA each
+xafb afix ibias vss vss sg13_lv_nmos w=2.5u l=1u
+xast vbp gsw asw vss sg13_lv_nmos w=30u l=1u ng=6
+xasb asw gsw vss vss sg13_lv_nmos w=7.5u l=1u ng=2
 
 * bank branch to the PMOS cascode bias
-xb3t vbpc ibias b3 vss sg13_lv_nmos w=12u l=1u ng=2
-xb3b b3 ibias vss vss sg13_lv_nmos w=3u l=1u
-xb7t vbpc gsw b7 vss sg13_lv_nmos w=28u l=1u ng=6
-xb7b b7 gsw vss vss sg13_lv_nmos w=7u l=1u ng=2
+xbft vbpc ibias bfix vss sg13_lv_nmos w=10u l=1u ng=2
+xbfb bfix ibias vss vss sg13_lv_nmos w=2.5u l=1u
+xbst vbpc gsw bsw vss sg13_lv_nmos w=30u l=1u ng=6
+xbsb bsw gsw vss vss sg13_lv_nmos w=7.5u l=1u ng=2
 
 * PMOS source replica, 2 uA/um like the OTA tails and sources
 xp vp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ ota1 tail 37.5x, sources 15x

@@ -51,6 +51,8 @@ xb3n gn mbn vdd vdd sg13_lv_pmos w=4u l=0.5u
 xb4n mbn mbn vdd vdd sg13_lv_pmos w=4u l=0.5u
 
 * booster compensation, holds the cascode gates above the booster's bandwidth
-xcgp gp vss cap_cmim w=9u l=9u $ 0.12 pF, about 5x the cascode's Cgs
-xcgn gn vss cap_cmim w=9u l=9u
+* Kept smaller than ota1's ratio. In narrow mode the boosters run on a quarter
+* of their current, and 0.12 pF left x2 with a slow tail at the end of p2.
+xcgp gp vss cap_cmim w=7u l=7u $ 0.074 pF, about 3x the cascode's Cgs
+xcgn gn vss cap_cmim w=7u l=7u
 .ends ota2
