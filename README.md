@@ -1,6 +1,6 @@
 # Dual-mode second-order delta-sigma modulator, IHP SG13G2
 
-This IP is a second-order switched-capacitor delta-sigma modulator with a 4-bit flash quantizer, built at transistor level on the sg13_lv devices of IHP SG13G2 at 1.2 V. It digitises the I or Q baseband of a multi-mode cellular receiver. Wide mode clocks at 64 MHz and converts a 2 MHz band (OSR 16). Narrow mode clocks at 25.6 MHz and converts a 200 kHz band (OSR 64) with the OTA bias cut to about 0.3 of its wide-mode value. Full scale is 1.0 V peak differential around a 0.6 V common mode.
+This IP is a second-order switched-capacitor delta-sigma modulator with a 4-bit flash quantizer, built at transistor level on the sg13_lv devices of IHP SG13G2 at 1.2 V. It digitises the I or Q baseband of a multi-mode cellular receiver. Wide mode clocks at 64 MHz and converts a 2 MHz band (OSR 16). Narrow mode clocks at 25.6 MHz and converts a 200 kHz band (OSR 64) with the OTA bias cut to a quarter of its wide-mode value. Full scale is 1.0 V peak differential around a 0.6 V common mode.
 
 The loop is the low-distortion feed-forward (CIFF) form, so both integrators carry mostly shaped quantization error and the input reaches the quantizer through a passive adder. The 15-unit cap_cmim feedback DAC, which also samples the input, is driven through data weighted averaging (DWA). A rotating pointer in SystemVerilog selects the units, so their mismatch is shaped out of band and every unit is used equally often. The pointer logic runs inside the ngspice transient through d_cosim and Verilator.
 
@@ -26,23 +26,24 @@ Every figure is on the transistor schematic, nothing is drawn or extracted yet, 
 - Run D: `signoff sim signoff/sdm.toml BENCH` on the sources of commit 1f720bb (loop_sine at tt, comparator and tgate at four corners) and of commit 85870e6 (ota2 at four corners).
 - Run M: `signoff sim signoff/sdm.toml comparator` at four corners and for the ten mismatch samples at tt, on the comparator bench of commit 97fd047, which reads the trip points from one-decision runs and bisects the middle one.
 - Run R: `signoff sim signoff/sdm.toml reset` at four corners on the sources of commit 022b11b, which adds the settled states to the reset bench and changes no circuit.
+- Run N: `signoff sim signoff/sdm.toml BENCH` on the sources of commit f41b331, which keeps a quarter of the bias bank on in narrow mode (power at tt, and settle, noise, ota1, ota2 and comparator at four corners).
 
 The design targets are the margins that the schematic should keep before the first integrator is drawn. They are not rows.
 
 | Figure | Limit | Target | Result | Worst corner | Margin to limit | Run |
 |---|---|---|---|---|---|---|
 | SNDR, -3 dBFS sine, wide mode, tt | >= 60 dB | | 72.5 dB (x1 and x2 peaks 0.124 V and 0.099 V) | tt only | 12.5 dB | D |
-| Power, wide mode, tt | <= 4 mW | 3.2 mW | 2.95 mW | tt only | 1.05 mW | C |
-| Power, narrow mode, tt | <= 1.2 mW | 0.96 mW | 1.08 mW, over the target | tt only | 0.12 mW | C |
-| First integrator settling error at 7 ns, half-scale step | <= 1% | 0.7% | 0.28% | ss_hot | 0.72 | C |
-| In-band noise, narrow mode, input referred (estimate) | <= 50 uV | 40 uV | 29.6 uV | ff_hot | 20.4 uV | C |
-| ota1 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 57.5 dB | ss_hot, wide | 7.5 dB | C |
-| ota2 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 58.4 dB | ss_hot, wide | 8.4 dB | D |
-| ota1 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 73.2 deg | ff_hot, narrow | 13.2 deg | C |
-| ota2 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 72.0 deg | ff_hot, narrow | 12.0 deg | D |
+| Power, wide mode, tt | <= 4 mW | 3.2 mW | 2.96 mW | tt only | 1.04 mW | N |
+| Power, narrow mode, tt | <= 1.2 mW | 0.96 mW | 0.94 mW | tt only | 0.26 mW | N |
+| First integrator settling error at 7 ns, half-scale step | <= 1% | 0.7% | 0.27% | ss_hot | 0.73 | N |
+| In-band noise, narrow mode, input referred (estimate) | <= 50 uV | 40 uV | 29.6 uV | ff_hot | 20.4 uV | N |
+| ota1 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 57.7 dB | ss_hot, wide | 7.7 dB | N |
+| ota2 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 57.3 dB | ss_hot, wide | 7.3 dB | N |
+| ota1 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 73.1 deg | ff_hot, narrow | 13.1 deg | N |
+| ota2 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 67.0 deg | ff_hot, narrow | 7.0 deg | N |
 | Input path, fourteen unit switches in parallel, over the rail | <= 500 ohm | | 377 ohm | ss_cold | 123 ohm | D |
-| Flash threshold scale | 0.9 to 1.1 | | 0.916 to 1.043, no wrong codes (read to within about 4.5%) | ss_hot | 0.016 | M |
-| Comparator decision on a quarter level | 1 ns (goal) | | 0.95 ns | ss_cold | 0.05 ns | M |
+| Flash threshold scale | 0.9 to 1.1 | | 0.916 to 1.043, no wrong codes (read to within about 4.5%) | ss_hot | 0.016 | M, N |
+| Comparator decision on a quarter level | 1 ns (goal) | | 0.95 ns | ss_cold | 0.05 ns | M, N |
 | ota1 input offset, 10 samples at tt | stretch | | 0.77 mV rms | tt | | C |
 | Comparator offset at the sum node, 10 samples at tt | stretch | 6.0 mV (a quarter level) | 7.3 mV sigma, 3.3 mV without one sample | tt | over the budget | M |
 | Largest x1 or x2 after rst_n is released late in p1 or mid p2 | <= 0.4 V (own row) | | 0.21 V at tt, 0.53 V at ss_cold, missed (settled states at the clock edges 0.14 V at tt, 0.47 V at ss_cold) | ss_cold | -0.13 V | C, R |
@@ -52,6 +53,8 @@ The design targets are the margins that the schematic should keep before the fir
 | Wide-mode peak SNDR, narrow-mode dynamic range | >= 62 dB, >= 76 dB | | not measured | | model, not built | |
 
 A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV. The comparator sigma of 7.3 mV is over that budget. Nine samples lie within 6.5 mV, and the first trips at 18.4 mV. That offset is real: about 10 mV of it comes from the latch, which the preamplifier (gain about 1.0) does not reduce, and 8.5 mV from the input pairs. The earlier bench read that sample as 29.6 mV, because its trip point lay past the end of the fine ramp. The threshold scale is read from 14 decisions 1.27 levels apart, which leaves the figure within about 4.5% of the true scale. A 60-decision sweep at ss_hot reads 0.951 where the bench reads 0.916, so the row has more margin than it shows. The ota1 offset is the rms of the ten samples' offsets. Run C printed them without their sign, so the row's own sigma of that run (0.44 mV) describes the spread of their magnitudes, and the bench now keeps the sign.
+
+Narrow mode keeps 2.5 of the bias bank's ten units on, where three units drew 1.08 mW (run C). The OTAs then run on a quarter of their wide-mode current, and ota2's boosters became too slow for its main loop at the slow corners, so their compensation capacitors were made smaller (the failure notes give the attempt). ota2's lowest phase margin fell from 72.0 to 67.0 deg (ff_hot, narrow mode). The corner crossings in doc/crossings.md were run before this change.
 
 The reset miss at the slow corners is a real integrator state. The first code after the release is 15 at ss_cold where about 12 is right, because x1 still holds a residue of the DAC's -1 in reset and the common modes are still recovering from power-up when rst_n is released 69 ns after the supply ramp (the failure notes give the three attempts).
 

@@ -14,29 +14,31 @@ Unless a row says otherwise, figures are for vdd = 1.2 V, vref = 1.0 V, ibias = 
 | Clock | 64 MHz | 25.6 MHz |
 | Signal band | 2 MHz | 200 kHz |
 | Oversampling ratio | 16 | 64 |
-| OTA currents (ota1, ota2) | 1.52 mA, 0.32 mA | 0.47 mA, 0.10 mA |
+| OTA currents (ota1, ota2) | 1.52 mA, 0.32 mA | 0.38 mA, 0.08 mA |
+
+Narrow mode keeps a quarter of the bias bank on. Its OTA currents were read from a narrow-mode run of the whole modulator at tt with the bias of commit f41b331 and a separate supply for each block.
 
 ## Parameters
 
-Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run C is `.ci/run` in a clean clone of commit 1f720bb, and run D is `signoff sim` of single benches on the sources of commits 1f720bb and 85870e6 (the README lists which). Run M is `signoff sim` of the comparator bench at every corner and for ten mismatch samples on the sources of commit 97fd047. Run R is `signoff sim` of the reset bench at every corner on the sources of commit 022b11b. Typical values are at tt, wide mode where the mode is not fixed.
+Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run C is `.ci/run` in a clean clone of commit 1f720bb, and run D is `signoff sim` of single benches on the sources of commits 1f720bb and 85870e6 (the README lists which). Run M is `signoff sim` of the comparator bench at every corner and for ten mismatch samples on the sources of commit 97fd047. Run R is `signoff sim` of the reset bench at every corner on the sources of commit 022b11b. Run N is `signoff sim` of the power bench at tt and of the settle, noise, ota1, ota2 and comparator benches at every corner on the sources of commit f41b331. Typical values are at tt, wide mode where the mode is not fixed.
 
 | Parameter | Min | Typ | Max | Limit | Source and run |
 |---|---|---|---|---|---|
-| Power, wide mode | | 2.95 mW | | <= 4.0 mW | schematic, run C, tt |
-| Power, narrow mode | | 1.08 mW | | <= 1.2 mW | schematic, run C, tt |
+| Power, wide mode | | 2.96 mW | | <= 4.0 mW | schematic, run N, tt |
+| Power, narrow mode | | 0.94 mW | | <= 1.2 mW | schematic, run N, tt |
 | SNDR, -3 dBFS sine at 750 kHz, wide mode | | 72.5 dB | | >= 60 dB | transistors with the DWA in d_cosim, run D, tt |
 | Peak SNDR, wide mode, 2 MHz | | | | >= 62 dB | model, not built yet |
 | Dynamic range, narrow mode, 200 kHz | | | | >= 76 dB | model, not built yet |
-| Input-referred noise, narrow mode, 200 kHz (estimate) | 23.6 uV | 26.4 uV | 29.6 uV | <= 50 uV | schematic, run C, all corners |
-| First integrator error 7 ns after a half-scale step, wide mode | 0.11% | 0.11% | 0.28% | <= 1% | schematic, run C, all corners |
-| ota1 DC gain, lowest over +-0.4 V output, both modes | 57.5 dB | 59.8 dB | 63.1 dB | >= 50 dB | schematic, run C, all corners |
-| ota2 DC gain, lowest over +-0.4 V output, both modes | 58.4 dB | 61.4 dB | 66.1 dB | >= 50 dB | schematic, run D, all corners |
-| ota1 phase margin, p1 and p2 networks, both modes | 73.2 deg | 75.1 deg | 88.2 deg | >= 60 deg | schematic, run C, all corners |
-| ota2 phase margin, p1 and p2 networks, both modes | 72.0 deg | 77.3 deg | 88.2 deg | >= 60 deg | schematic, run D, all corners |
+| Input-referred noise, narrow mode, 200 kHz (estimate) | 23.6 uV | 26.4 uV | 29.6 uV | <= 50 uV | schematic, run N, all corners |
+| First integrator error 7 ns after a half-scale step, wide mode | 0.09% | 0.10% | 0.27% | <= 1% | schematic, run N, all corners |
+| ota1 DC gain, lowest over +-0.4 V output, both modes | 57.7 dB | 60.0 dB | 63.8 dB | >= 50 dB | schematic, run N, all corners |
+| ota2 DC gain, lowest over +-0.4 V output, both modes | 57.3 dB | 61.8 dB | 64.1 dB | >= 50 dB | schematic, run N, all corners |
+| ota1 phase margin, p1 and p2 networks, both modes | 73.1 deg | 75.2 deg | 85.7 deg | >= 60 deg | schematic, run N, all corners |
+| ota2 phase margin, p1 and p2 networks, both modes | 67.0 deg | 72.5 deg | 87.5 deg | >= 60 deg | schematic, run N, all corners |
 | ota1 input offset, untrimmed, rms of 10 samples | | 0.77 mV | | reported | schematic, run C, tt |
 | Input path (fourteen unit switches) over 0 to vdd | 121 ohm | 180 ohm | 377 ohm | <= 500 ohm | schematic, run D, all corners |
-| Flash threshold scale | 0.916 | 0.979 | 1.043 | 0.9 to 1.1 | schematic, run M, all corners (read to within about 4.5%) |
-| Comparator decision time on a quarter level | 0.41 ns | 0.59 ns | 0.95 ns | | schematic, run M, all corners |
+| Flash threshold scale | 0.916 | 0.979 | 1.043 | 0.9 to 1.1 | schematic, runs M and N, all corners (read to within about 4.5%) |
+| Comparator decision time on a quarter level | 0.41 ns | 0.59 ns | 0.95 ns | | schematic, runs M and N, all corners |
 | Comparator offset at the sum node, sigma of 10 samples | | 7.3 mV | | reported | schematic, run M, tt |
 | Mean output error at half-scale DC | | | | <= 0.02 FS | transistors, not measured (loop_dc times out) |
 | Largest x1 or x2 after rst_n is released 69 ns after power-up, missed at ss | 0.21 V | 0.21 V | 0.53 V | <= 0.4 V (project row) | transistors, run R, all corners |

@@ -179,4 +179,4 @@ The ota1 bench drew the adder's x1 branch with 5/10 um switches, the size of the
 
 ## A quarter of the bias bank left x2 unsettled in narrow mode
 
-The narrow-mode power was brought down by keeping 2.5 of the ten bank units on in narrow mode, a quarter of the wide-mode bias where three units had given 0.3. A narrow-mode run of the whole modulator at tt with a separate supply for each block drew 0.94 mW, against 1.08 mW with three units. The ota2 bench then missed in narrow mode (`signoff sim signoff/sdm.toml ota2` at the four corners, folder build/np_ota2_a1). It read 49.7 dB at ss_cold and 51.7 dB at ss_hot from the states at the end of p2, where the p1 states of the same runs gave 66.4 and 61.4 dB. So this was residue, not gain. At the top of the ramp x2 overshot by about 15 mV and came back over several nanoseconds, and 0.34 mV was left on the summing nodes when p2 ended. The boosters run on a quarter of their wide-mode current in narrow mode, and their 0.12 pF compensation made them too slow for the main loop there. ota2's compensation capacitors were cut to 0.074 pF. That brought the p2 reading back to 57.8 dB at ss_cold and left 67.0 deg of phase margin at ff_hot in narrow mode, the lowest of the bench. In single runs of the same decks, 0.061 pF gave 60.7 dB at ss_cold but only 65.5 deg at ff_hot. Doubling the booster tails with the old capacitors gave 58.5 dB at ss_cold, but would have cost about 12 uW in narrow mode.
+The narrow-mode power was brought down by keeping 2.5 of the ten bank units on in narrow mode, a quarter of the wide-mode bias where three units had given 0.3. A narrow-mode run of the whole modulator at tt with a separate supply for each block drew 0.94 mW, against 1.08 mW with three units. The ota2 bench then missed in narrow mode (`signoff sim signoff/sdm.toml ota2` at the four corners, with the bias change alone). It read 49.7 dB at ss_cold and 51.7 dB at ss_hot from the states at the end of p2, where the p1 states of the same runs gave 66.4 and 61.4 dB. So this was residue, not gain. At the top of the ramp x2 overshot by about 15 mV and came back over several nanoseconds, and 0.34 mV was left on the summing nodes when p2 ended. The boosters run on a quarter of their wide-mode current in narrow mode, and their 0.12 pF compensation made them too slow for the main loop there. ota2's compensation capacitors were cut to 0.074 pF. That brought the p2 reading back to 57.8 dB at ss_cold and left 67.0 deg of phase margin at ff_hot in narrow mode, the lowest of the bench (run N in the README). In single runs of the same decks, 0.061 pF gave 60.7 dB at ss_cold but only 65.5 deg at ff_hot. Doubling the booster tails with the old capacitors gave 58.5 dB at ss_cold, but would have cost about 12 uW in narrow mode.
