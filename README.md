@@ -27,6 +27,7 @@ Every figure is on the transistor schematic, nothing is drawn or extracted yet, 
 - Run M: `signoff sim signoff/sdm.toml comparator` at four corners and for the ten mismatch samples at tt, on the comparator bench of commit 97fd047, which reads the trip points from one-decision runs and bisects the middle one.
 - Run R: `signoff sim signoff/sdm.toml reset` at four corners on the sources of commit 022b11b, which adds the settled states to the reset bench and changes no circuit.
 - Run N: `signoff sim signoff/sdm.toml BENCH` on the sources of commit f41b331, which keeps a quarter of the bias bank on in narrow mode (power at tt, and settle, noise, ota1, ota2 and comparator at four corners).
+- Run L: `signoff sim` of loop_dc at ss_cold and ff_hot on the circuit and benches of commit e722862, from a copy of signoff/sdm.toml whose only change lifts the bench's limit from 40 to 100 minutes. Each run took about 75 minutes with 8 to 12 other runs on the machine. Like run V, it predates the smaller booster compensation of ota2 in commit f41b331. The tt and ss_hot runs were stopped at 53 CPU-minutes to make room for CI.
 - Run V: `signoff sim signoff/sdm.toml reset loop_mid` at four corners on the sources of commit e722862, which holds rst_n for 12 clocks of start-up, strengthens the first integrator's output short, squares up the ckl edge and runs the corner loops with trapezoidal steps.
 
 The design targets are the margins that the schematic should keep before the first integrator is drawn. They are not rows.
@@ -50,7 +51,7 @@ The design targets are the margins that the schematic should keep before the fir
 | Largest x1 or x2 after rst_n is released late in p1 or mid p2, 12 clocks after power-up | <= 0.4 V (own row) | | 0.28 V (settled states at the clock edges 0.25 V) | ss_hot | 0.12 V | V |
 | Mean output error at 3/7 V DC over 64 clocks (own row dc_midlevel) | <= 0.02 FS | | 0.0000 FS at every corner | | 0.02 FS | V |
 | DWA bench failures, reset unknowns | 0, 0 | | 0, 0 | RTL | | C |
-| Mean output error at half-scale DC, integrator common mode | <= 0.02 FS, <= 25 mV | | not measured, loop_dc times out | | | C |
+| Mean output error at half-scale DC, integrator common mode | <= 0.02 FS, <= 25 mV | | 0.0006 FS (ss_cold) and 13.1 mV (ff_hot), outside CI at two corners, times out in CI | ss_cold, ff_hot | 0.019 FS, 11.9 mV | L |
 | Wide-mode peak SNDR, narrow-mode dynamic range | >= 62 dB, >= 76 dB | | not measured | | model, not built | |
 
 A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV. The comparator sigma of 7.3 mV is over that budget. Nine samples lie within 6.5 mV, and the first trips at 18.4 mV. That offset is real: about 10 mV of it comes from the latch, which the preamplifier (gain about 1.0) does not reduce, and 8.5 mV from the input pairs. The earlier bench read that sample as 29.6 mV, because its trip point lay past the end of the fine ramp. The threshold scale is read from 14 decisions 1.27 levels apart, which leaves the figure within about 4.5% of the true scale. A 60-decision sweep at ss_hot reads 0.951 where the bench reads 0.916, so the row has more margin than it shows. The ota1 offset is the rms of the ten samples' offsets. Run C printed them without their sign, so the row's own sigma of that run (0.44 mV) describes the spread of their magnitudes, and the bench now keeps the sign.

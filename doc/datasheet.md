@@ -20,7 +20,7 @@ Narrow mode keeps a quarter of the bias bank on. Its OTA currents were read from
 
 ## Parameters
 
-Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run C is `.ci/run` in a clean clone of commit 1f720bb, and run D is `signoff sim` of single benches on the sources of commits 1f720bb and 85870e6 (the README lists which). Run M is `signoff sim` of the comparator bench at every corner and for ten mismatch samples on the sources of commit 97fd047. Run N is `signoff sim` of the power bench at tt and of the settle, noise, ota1, ota2 and comparator benches at every corner on the sources of commit f41b331. Run V is `signoff sim` of the reset and loop_mid benches at every corner on the sources of commit e722862. Typical values are at tt, wide mode where the mode is not fixed.
+Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run C is `.ci/run` in a clean clone of commit 1f720bb, and run D is `signoff sim` of single benches on the sources of commits 1f720bb and 85870e6 (the README lists which). Run M is `signoff sim` of the comparator bench at every corner and for ten mismatch samples on the sources of commit 97fd047. Run N is `signoff sim` of the power bench at tt and of the settle, noise, ota1, ota2 and comparator benches at every corner on the sources of commit f41b331. Run L is `signoff sim` of loop_dc at ss_cold and ff_hot on the sources of commit e722862, with its time limit lifted from 40 to 100 minutes. Run V is `signoff sim` of the reset and loop_mid benches at every corner on the sources of commit e722862. Typical values are at tt, wide mode where the mode is not fixed.
 
 | Parameter | Min | Typ | Max | Limit | Source and run |
 |---|---|---|---|---|---|
@@ -40,7 +40,8 @@ Each figure names where it comes from: the transistor schematic (no layout is dr
 | Flash threshold scale | 0.916 | 0.979 | 1.043 | 0.9 to 1.1 | schematic, runs M and N, all corners (read to within about 4.5%) |
 | Comparator decision time on a quarter level | 0.41 ns | 0.59 ns | 0.95 ns | | schematic, runs M and N, all corners |
 | Comparator offset at the sum node, sigma of 10 samples | | 7.3 mV | | reported | schematic, run M, tt |
-| Mean output error at half-scale DC | | | | <= 0.02 FS | transistors, not measured (loop_dc times out) |
+| Mean output error at half-scale DC | 0.0000 FS | | 0.0006 FS | <= 0.02 FS | transistors, run L, ss_cold and ff_hot only (loop_dc times out in CI) |
+| Integrator output common mode against its target | 8.4 mV | | 13.1 mV | <= 25 mV | transistors, run L, ss_cold and ff_hot only |
 | Largest x1 or x2 after rst_n is released 12 clocks after power-up | 0.13 V | 0.15 V | 0.28 V | <= 0.4 V (project row) | transistors, run V, all corners |
 
 ## Loop

@@ -113,7 +113,7 @@ So the points a clock are set by how many separate edges the clock generator spr
 | Bench | Clocks | Steps | Expected time | minutes |
 |---|---|---|---|---|
 | loop_sine | 280 (24 dropped, 256 kept) | trap | about 70 minutes | 110 |
-| loop_dc | 280 (24 dropped, 256 averaged) | trap | about 60 minutes | 40, so it times out and its rows stay open |
+| loop_dc | 280 (24 dropped, 256 averaged) | trap | about 75 minutes a corner in run L, with 8 to 12 other runs beside it | 40, so it times out and its rows stay open |
 | loop_mid | 88 (24 dropped, 64 averaged) | trap | 24 minutes a corner in run V, with 6 to 9 other runs beside it | 40 |
 | reset | two runs of 21 clocks, rst_n held for 12 clocks after the supply ramp | trap | 11 to 12 minutes a corner in run V | 20 |
 | power | 40 wide and 28 narrow | trap | about 17 minutes | default |
