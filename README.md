@@ -27,6 +27,7 @@ Every figure is on the transistor schematic, nothing is drawn or extracted yet, 
 - Run M: `signoff sim signoff/sdm.toml comparator` at four corners and for the ten mismatch samples at tt, on the comparator bench of commit 97fd047, which reads the trip points from one-decision runs and bisects the middle one.
 - Run R: `signoff sim signoff/sdm.toml reset` at four corners on the sources of commit 022b11b, which adds the settled states to the reset bench and changes no circuit.
 - Run N: `signoff sim signoff/sdm.toml BENCH` on the sources of commit f41b331, which keeps a quarter of the bias bank on in narrow mode (power at tt, and settle, noise, ota1, ota2 and comparator at four corners).
+- Run F: `.ci/run` in a clean clone of commit 407a707 with an empty HOME, which ended SIGNOFF OPEN with every failure on the open list.
 - Run L: `signoff sim` of loop_dc at ss_cold and ff_hot on the circuit and benches of commit e722862, from a copy of signoff/sdm.toml whose only change lifts the bench's limit from 40 to 100 minutes. Each run took about 75 minutes with 8 to 12 other runs on the machine. Like run V, it predates the smaller booster compensation of ota2 in commit f41b331. The tt and ss_hot runs were stopped at 53 CPU-minutes to make room for CI.
 - Run V: `signoff sim signoff/sdm.toml reset loop_mid` at four corners on the sources of commit e722862, which holds rst_n for 12 clocks of start-up, strengthens the first integrator's output short, squares up the ckl edge and runs the corner loops with trapezoidal steps.
 
@@ -34,7 +35,7 @@ The design targets are the margins that the schematic should keep before the fir
 
 | Figure | Limit | Target | Result | Worst corner | Margin to limit | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -3 dBFS sine, wide mode, tt | >= 60 dB | | 72.5 dB (x1 and x2 peaks 0.124 V and 0.099 V) | tt only | 12.5 dB | D |
+| SNDR, -3 dBFS sine, wide mode, tt | >= 60 dB | | 63.7 dB (x1 and x2 peaks 0.119 V and 0.101 V), 72.5 dB in run D | tt only | 3.7 dB | F |
 | Power, wide mode, tt | <= 4 mW | 3.2 mW | 2.96 mW | tt only | 1.04 mW | N |
 | Power, narrow mode, tt | <= 1.2 mW | 0.96 mW | 0.94 mW | tt only | 0.26 mW | N |
 | First integrator settling error at 7 ns, half-scale step | <= 1% | 0.7% | 0.27% | ss_hot | 0.73 | N |
@@ -48,13 +49,15 @@ The design targets are the margins that the schematic should keep before the fir
 | Comparator decision on a quarter level | 1 ns (goal) | | 0.95 ns | ss_cold | 0.05 ns | M, N |
 | ota1 input offset, 10 samples at tt | stretch | | 0.77 mV rms | tt | | C |
 | Comparator offset at the sum node, 10 samples at tt | stretch | 6.0 mV (a quarter level) | 7.3 mV sigma, 3.3 mV without one sample | tt | over the budget | M |
-| Largest x1 or x2 after rst_n is released late in p1 or mid p2, 12 clocks after power-up | <= 0.4 V (own row) | | 0.28 V (settled states at the clock edges 0.25 V) | ss_hot | 0.12 V | V |
-| Mean output error at 3/7 V DC over 64 clocks (own row dc_midlevel) | <= 0.02 FS | | 0.0000 FS at every corner | | 0.02 FS | V |
+| Largest x1 or x2 after rst_n is released late in p1 or mid p2, 12 clocks after power-up | <= 0.4 V (own row) | | 0.28 V (settled states at the clock edges 0.25 V) | ss_hot | 0.12 V | V, F |
+| Mean output error at 3/7 V DC over 64 clocks (own row dc_midlevel) | <= 0.02 FS | | 0.0022 FS at tt, 0.0000 FS at the other corners | tt | 0.018 FS | F |
 | DWA bench failures, reset unknowns | 0, 0 | | 0, 0 | RTL | | C |
 | Mean output error at half-scale DC, integrator common mode | <= 0.02 FS, <= 25 mV | | 0.0006 FS (ss_cold) and 13.1 mV (ff_hot), outside CI at two corners, times out in CI | ss_cold, ff_hot | 0.019 FS, 11.9 mV | L |
 | Wide-mode peak SNDR, narrow-mode dynamic range | >= 62 dB, >= 76 dB | | not measured | | model, not built | |
 
 A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV. The comparator sigma of 7.3 mV is over that budget. Nine samples lie within 6.5 mV, and the first trips at 18.4 mV. That offset is real: about 10 mV of it comes from the latch, which the preamplifier (gain about 1.0) does not reduce, and 8.5 mV from the input pairs. The earlier bench read that sample as 29.6 mV, because its trip point lay past the end of the fine ramp. The threshold scale is read from 14 decisions 1.27 levels apart, which leaves the figure within about 4.5% of the true scale. A 60-decision sweep at ss_hot reads 0.951 where the bench reads 0.916, so the row has more margin than it shows. The ota1 offset is the rms of the ten samples' offsets. Run C printed them without their sign, so the row's own sigma of that run (0.44 mV) describes the spread of their magnitudes, and the bench now keeps the sign.
+
+The SNDR of the -3 dBFS sine read 63.7 dB in run F, against 72.5 dB in runs D and E. The row still holds, and the cause has not been looked for. The landing between those runs squared up ckl, strengthened the first integrator's output short and cut ota2's booster compensation. The in-band noise of a 256-clock record sits in five bins, mostly in the two at the band edge, and the first cut read 65.7 and 74.8 dB on two runs of one commit, so the record resolves SNDR only to several dB. The 544-clock record (`make loop-long`) would settle it and was not run.
 
 rst_n must be held low for 12 clocks after the supplies reach their level. The bias lines need about four clocks after the supply ramp, and the common-mode loops need the rest to bring the integrator outputs near vcmo. A release after only four clocks swung x1 to 0.53 V at ss_cold, and the failure notes give the six attempts that led to the hold and to the stronger output short of the first integrator.
 

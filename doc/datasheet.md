@@ -20,13 +20,13 @@ Narrow mode keeps a quarter of the bias bank on. Its OTA currents were read from
 
 ## Parameters
 
-Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run C is `.ci/run` in a clean clone of commit 1f720bb, and run D is `signoff sim` of single benches on the sources of commits 1f720bb and 85870e6 (the README lists which). Run M is `signoff sim` of the comparator bench at every corner and for ten mismatch samples on the sources of commit 97fd047. Run N is `signoff sim` of the power bench at tt and of the settle, noise, ota1, ota2 and comparator benches at every corner on the sources of commit f41b331. Run L is `signoff sim` of loop_dc at ss_cold and ff_hot on the sources of commit e722862, with its time limit lifted from 40 to 100 minutes. Run V is `signoff sim` of the reset and loop_mid benches at every corner on the sources of commit e722862. Typical values are at tt, wide mode where the mode is not fixed.
+Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run C is `.ci/run` in a clean clone of commit 1f720bb, and run D is `signoff sim` of single benches on the sources of commits 1f720bb and 85870e6 (the README lists which). Run M is `signoff sim` of the comparator bench at every corner and for ten mismatch samples on the sources of commit 97fd047. Run F is `.ci/run` in a clean clone of commit 407a707. Run N is `signoff sim` of the power bench at tt and of the settle, noise, ota1, ota2 and comparator benches at every corner on the sources of commit f41b331. Run L is `signoff sim` of loop_dc at ss_cold and ff_hot on the sources of commit e722862, with its time limit lifted from 40 to 100 minutes. Run V is `signoff sim` of the reset and loop_mid benches at every corner on the sources of commit e722862. Typical values are at tt, wide mode where the mode is not fixed.
 
 | Parameter | Min | Typ | Max | Limit | Source and run |
 |---|---|---|---|---|---|
 | Power, wide mode | | 2.96 mW | | <= 4.0 mW | schematic, run N, tt |
 | Power, narrow mode | | 0.94 mW | | <= 1.2 mW | schematic, run N, tt |
-| SNDR, -3 dBFS sine at 750 kHz, wide mode | | 72.5 dB | | >= 60 dB | transistors with the DWA in d_cosim, run D, tt |
+| SNDR, -3 dBFS sine at 750 kHz, wide mode | | 63.7 dB | | >= 60 dB | transistors with the DWA in d_cosim, run F, tt (72.5 dB in run D, README) |
 | Peak SNDR, wide mode, 2 MHz | | | | >= 62 dB | model, not built yet |
 | Dynamic range, narrow mode, 200 kHz | | | | >= 76 dB | model, not built yet |
 | Input-referred noise, narrow mode, 200 kHz (estimate) | 23.6 uV | 26.4 uV | 29.6 uV | <= 50 uV | schematic, run N, all corners |

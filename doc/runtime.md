@@ -122,20 +122,20 @@ The budget of 6 s a clock is not reached. The best figures are 14.6 s a clock wi
 
 ## CI
 
-Run E, `.ci/run` in a clean clone of commit 766762c on this 8-core machine with an empty HOME, took 79 minutes of wall time and 549 CPU-minutes (user time of the whole run) and ended SIGNOFF OPEN. The minutes of each bench are summed from the start and end times of its run folders. The run of commit 1f720bb (run C) is beside it.
+Run F, `.ci/run` in a clean clone of commit 407a707 on this 8-core machine with an empty HOME, took 81 minutes of wall time and 497 CPU-minutes (user time of the whole run) and ended SIGNOFF OPEN. For its first 32 minutes two to four loop_dc runs of run L shared the machine with it, so its block benches read longer than in run E. The minutes of each bench are summed from the start and end times of its run folders. Run E, on commit 766762c, is beside it.
 
-| Bench | Runs | Minutes summed, run E | Minutes summed, run C |
+| Bench | Runs | Minutes summed, run F | Minutes summed, run E |
 |---|---|---|---|
 | loop_dc | 4 | 160 (each stopped at its 40-minute limit) | 160 (the same) |
-| loop_mid | 4 | 119 | 125 |
-| ota1 | 18 | 66 | 73 |
-| loop_sine | 1 | 65 | 72 |
-| reset | 4 | 44 | 47 |
-| comparator | 14 | 40 | 141 |
-| settle | 4 | 24 | 25 |
-| power | 1 | 17 | 20 |
-| ota2 | 8 | 14 | stopped at once on a stale port list |
-| noise, tgate, dwa_sim | 9 | about 1 | about 2 |
-| sum | | about 550 | about 665 |
+| ota1 | 18 | 90 | 66 |
+| loop_mid | 4 | 82 (trap) | 119 (gear) |
+| loop_sine | 1 | 69 | 65 |
+| comparator | 14 | 42 | 40 |
+| reset | 4 | 39 (trap, 21 clocks a case) | 44 (gear, 15 clocks a case) |
+| settle | 4 | 33 | 24 |
+| power | 1 | 23 | 17 |
+| ota2 | 8 | 23 | 14 |
+| noise, tgate, dwa_sim | 9 | about 2 | about 1 |
+| sum | | about 560 | about 550 |
 
-The sum is still more than twice the 200 CPU-minutes that a 2-core machine could hold within CI's two hours, so this CI fits only on the 8-core machine. The whole-modulator benches make up about 400 of the 550 minutes.
+The sum is still more than twice the 200 CPU-minutes that a 2-core machine could hold within CI's two hours, so this CI fits only on the 8-core machine. The whole-modulator benches make up about 350 of the 560 minutes, and the 160 minutes of loop_dc buy no figure.
