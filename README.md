@@ -25,7 +25,6 @@ Every figure is on the transistor schematic, nothing is drawn or extracted yet, 
 - Run C: `.ci/run` in a clean clone of commit 1f720bb, which ended SIGNOFF FAIL on two items. Its ota2 bench stopped on a stale bias port list, which commit 85870e6 mends, and reset_release missed at ss_cold and ss_hot, which now stands in signoff/pending.
 - Run D: `signoff sim signoff/sdm.toml BENCH` on the sources of commit 1f720bb (loop_sine at tt, comparator and tgate at four corners) and of commit 85870e6 (ota2 at four corners).
 - Run M: `signoff sim signoff/sdm.toml comparator` at four corners and for the ten mismatch samples at tt, on the comparator bench of commit 97fd047, which reads the trip points from one-decision runs and bisects the middle one.
-- Run R: `signoff sim signoff/sdm.toml reset` at four corners on the sources of commit 022b11b, which adds the settled states to the reset bench and changes no circuit.
 - Run N: `signoff sim signoff/sdm.toml BENCH` on the sources of commit f41b331, which keeps a quarter of the bias bank on in narrow mode (power at tt, and settle, noise, ota1, ota2 and comparator at four corners).
 - Run F: `.ci/run` in a clean clone of commit 407a707 with an empty HOME, which ended SIGNOFF OPEN with every failure on the open list.
 - Run L: `signoff sim` of loop_dc at ss_cold and ff_hot on the circuit and benches of commit e722862, from a copy of signoff/sdm.toml whose only change lifts the bench's limit from 40 to 100 minutes. Each run took about 75 minutes with 8 to 12 other runs on the machine. Like run V, it predates the smaller booster compensation of ota2 in commit f41b331. The tt and ss_hot runs were stopped at 53 CPU-minutes to make room for CI.
