@@ -9,9 +9,9 @@ Whole modulator from power-up at half-scale DC, wide mode
 * one decision apart.
 .option bypass=1 method=trap reltol=3e-3
 
-* Supplies ramp over 100 ns and reset lifts 4 clocks later. The mean output
-* is taken over clocks 24 to 279.
-.param narrow=0 fclk=64e6 tramp=100n trst={tramp+4/fclk}
+* Supplies ramp over 100 ns and the fixture holds reset for 12 clocks. The
+* mean output is taken over clocks 24 to 279.
+.param narrow=0 fclk=64e6 tramp=100n
 .param u=0.5
 
 * input, 100 ohm each side

@@ -10,7 +10,7 @@ Whole modulator, -3 dBFS coherent sine over 512 clocks, wide mode
 .option bypass=1 method=trap reltol=3e-3
 
 * 544 clocks at 64 MHz, tone in bin 5 of the last 512
-.param narrow=0 fclk=64e6 tramp=100n trst={tramp+4/fclk}
+.param narrow=0 fclk=64e6 tramp=100n
 .param fin={5*fclk/512} amp={0.5*10**(-3/20)}
 
 * input, 100 ohm each side

@@ -12,7 +12,7 @@ Whole modulator from power-up at 3/7 V DC, wide mode
 * At 3/7 V the correct mean lies midway between two DAC levels, so a loop
 * whose integrators do nothing is off by half a level (0.067 of full scale).
 * The mean output is taken over clocks 24 to 87.
-.param narrow=0 fclk=64e6 tramp=100n trst={tramp+4/fclk}
+.param narrow=0 fclk=64e6 tramp=100n
 .param u={3/7}
 
 * input, 100 ohm each side

@@ -9,7 +9,7 @@ Whole modulator, -3 dBFS coherent sine, wide mode
 .option bypass=1 method=trap reltol=3e-3
 
 * 280 clocks at 64 MHz, tone in bin 3 of the last 256
-.param narrow=0 fclk=64e6 tramp=100n trst={tramp+4/fclk}
+.param narrow=0 fclk=64e6 tramp=100n
 .param fin={3*fclk/256} amp={0.5*10**(-3/20)}
 
 * input, 100 ohm each side

@@ -8,7 +8,7 @@ Whole-modulator supply power in both modes, idle input
 * x2 within 1.6 mV of a reltol 1e-4 run over the first 15 clocks at tt.
 .option bypass=1 method=trap reltol=3e-3
 
-.param narrow=0 fclk=64e6 tramp=100n trst={tramp+4/fclk}
+.param narrow=0 fclk=64e6 tramp=100n
 
 * idle input at the common mode, 100 ohm each side
 vsrcp srcp 0 0.6

@@ -1,5 +1,11 @@
 * Bench fixture of the whole modulator: supplies, clock, bias, mode, reset and loads
-* Decks set fclk, tramp, trst and narrow, and drive inp and inn.
+* Decks set fclk, tramp and narrow, and drive inp and inn.
+
+* start-up
+* rst_n is held for 12 clocks after the supply ramp, as the datasheet asks.
+* The release lands on a rising clock edge, so the logic registers it at the
+* next clkd.
+.param trst={tramp+12/fclk}
 
 * supplies
 vsup vsup 0 pwl(0 0 {tramp} {vdd})
