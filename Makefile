@@ -47,12 +47,31 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off of every configuration, then the open list
+# The configurations run side by side. Each other configuration takes one core
+# and sdm, whose loop benches are the long ones, takes the rest, so the shares
+# add up to the machine's cores. A run that leaves no exit status has failed.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES ?= $(shell nproc)
 
 check: test
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@rm -rf $(BUILD)/check && mkdir -p $(BUILD)/check
+	@others=$$(( $(words $(CONFIGS)) - 1 )); \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		if [ $$name = sdm ]; then share=$$(( $(CORES) - others )); else share=1; fi; \
+		[ $$share -ge 1 ] || share=1; \
+		echo "== signoff run $$config -j $$share"; \
+		( signoff run $$config -j $$share 2>&1; echo $$? >$(BUILD)/check/$$name.status ) | tee $(BUILD)/check/$$name.log & \
+	done; \
+	wait; status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		code=$$(cat $(BUILD)/check/$$name.status 2>/dev/null || echo missing); \
+		echo "== $$name: $$(tail -n 1 $(BUILD)/check/$$name.log), exit $$code"; \
+		[ "$$code" = 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 # The main job: the -3 dBFS sine on the whole transistor circuit at tt
 loop-sine: all
