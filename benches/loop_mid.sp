@@ -16,8 +16,8 @@ Whole modulator from power-up at 3/7 V DC, wide mode
 .param u={3/7}
 
 * input, 100 ohm each side
-vsrcp srcp 0 {0.6+u/2}
-vsrcn srcn 0 {0.6-u/2}
+vsrcp srcp 0 pwl(0 0 {tramp} {0.6+u/2})
+vsrcn srcn 0 pwl(0 0 {tramp} {0.6-u/2})
 rinp srcp inp 100
 rinn srcn inn 100
 

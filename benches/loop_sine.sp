@@ -13,8 +13,9 @@ Whole modulator, -3 dBFS coherent sine, wide mode
 .param fin={3*fclk/256} amp={0.5*10**(-3/20)}
 
 * input, 100 ohm each side
-vsinp srcp 0 sin(0.6 {amp} {fin} {tramp})
-vsinn srcn 0 sin(0.6 {-amp} {fin} {tramp})
+vincm incm 0 pwl(0 0 {tramp} 0.6)
+vsinp srcp incm sin(0 {amp} {fin} {tramp})
+vsinn srcn incm sin(0 {-amp} {fin} {tramp})
 rinp srcp inp 100
 rinn srcn inn 100
 

@@ -11,8 +11,8 @@ Whole-modulator supply power in both modes, idle input
 .param narrow=0 fclk=64e6 tramp=100n
 
 * idle input at the common mode, 100 ohm each side
-vsrcp srcp 0 0.6
-vsrcn srcn 0 0.6
+vsrcp srcp 0 pwl(0 0 {tramp} 0.6)
+vsrcn srcn 0 pwl(0 0 {tramp} 0.6)
 rinp srcp inp 100
 rinn srcn inn 100
 

@@ -19,8 +19,8 @@ Whole modulator, reset released late in p1 and in the middle of p2
 * need the rest to bring both integrators' outputs near vcmo.
 .param trst=293.75n
 
-vsrcp srcp 0 {0.6+u/2}
-vsrcn srcn 0 {0.6-u/2}
+vsrcp srcp 0 pwl(0 0 {tramp} {0.6+u/2})
+vsrcn srcn 0 pwl(0 0 {tramp} {0.6-u/2})
 rinp srcp inp 100
 rinn srcn inn 100
 

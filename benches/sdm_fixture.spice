@@ -8,13 +8,17 @@
 .param trst={tramp+12/fclk}
 
 * supplies
+* Every source starts at 0 V and ramps with the supply, so the operating point
+* at t = 0 is the unpowered circuit at rest. Decks ramp their inputs the same
+* way, because an input that stands at its level before the supply back-powers
+* the chip through the PMOS switches and the operating point fails at ss_cold.
 vsup vsup 0 pwl(0 0 {tramp} {vdd})
 rsup vsup vdd 0.5
 vrefsrc vrefsrc 0 pwl(0 0 {tramp} {vref})
 rref vrefsrc vref 10
 
 * master bias, 20 uA with finite output resistance
-iref vdd ibias 20u
+iref vdd ibias pwl(0 0 {tramp} 20u)
 rbias vdd ibias 10meg
 
 * clock driver, real edges

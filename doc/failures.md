@@ -200,3 +200,7 @@ The ota1 bench drew the adder's x1 branch with 5/10 um switches, the size of the
 ## A quarter of the bias bank left x2 unsettled in narrow mode
 
 The narrow-mode power was brought down by keeping 2.5 of the ten bank units on in narrow mode, a quarter of the wide-mode bias where three units had given 0.3. A narrow-mode run of the whole modulator at tt with a separate supply for each block drew 0.94 mW, against 1.08 mW with three units. The ota2 bench then missed in narrow mode (`signoff sim signoff/sdm.toml ota2` at the four corners, with the bias change alone). It read 49.7 dB at ss_cold and 51.7 dB at ss_hot from the states at the end of p2, where the p1 states of the same runs gave 66.4 and 61.4 dB. So this was residue, not gain. At the top of the ramp x2 overshot by about 15 mV and came back over several nanoseconds, and 0.34 mV was left on the summing nodes when p2 ended. The boosters run on a quarter of their wide-mode current in narrow mode, and their 0.12 pF compensation made them too slow for the main loop there. ota2's compensation capacitors were cut to 0.074 pF. That brought the p2 reading back to 57.8 dB at ss_cold and left 67.0 deg of phase margin at ff_hot in narrow mode, the lowest of the bench (run N in the README). In single runs of the same decks, 0.061 pF gave 60.7 dB at ss_cold but only 65.5 deg at ff_hot. Doubling the booster tails with the old capacitors gave 58.5 dB at ss_cold, but would have cost about 12 uW in narrow mode.
+
+## Operating point of the unpowered modulator
+
+The whole-modulator benches reached their first time point only through ngspice's transient fallback at ss_cold (dynamic and true gmin stepping and source stepping all failed). At t = 0 the supply and vref were still 0 V, but the 20 uA bias source and the input sources already stood at their levels. The input at 0.85 V then back-powered the chip through the PMOS halves of the input switches, whose gates sat at 0 V, and through their junctions, drawing 0.27 mA at ss_cold and 1.1 mA at tt. In the fallback's solution vcmo sat at 0.64 V and ibias at 0.42 V with vdd at 11 uV. Run S1 is `signoff sim` of 30 ns cuts of loop_dc at the four corners from a study configuration (build/study), on the tree of commit 8947f65 and on variants of it. Ramping the bias current alone left the fallback at ss_cold. Ramping the inputs alone removed it at every corner. With both ramped, every node starts at 0 V and the operating point converges at once. The fixture now ramps the bias current with the supply, and every whole-modulator deck ramps its input (the DC decks with a ramp of their own, the sine decks on a common mode that ramps).
