@@ -7,7 +7,7 @@ equation runs, with the fix taken into the design and the bench or run that
 shows it. Findings R1 to R15 come from the first round. C1 and C2 come from a
 second reading of the plan and were checked against the first-cut circuits.
 R16 to R26 come from the review of the first cut and of the plan as changed
-for it.
+for it, and R27 to R38 from the review of the corner work.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +224,88 @@ for it.
      - int1's top plates go to vcmi1, 0.1 V above int2's vcmi2. The OTA
        benches bias .ac at the summing nodes' transient level and check it.
      - ota1 and ota2 operating-point checks; cm_loops comes with loop_dc
+   * - R27
+     - loop_dc needs 55 to 75 minutes a corner and stopped at its 40-minute
+       limit, so dc_corners and cm_loops could not be judged.
+     - serious
+     - CI is planned on the measured cost. loop_dc and loop_sine may take 90
+       minutes and start first. The 6 s budget a clock is recorded as out of
+       reach, and xtrtol 3 was tried once more (R24, doc/failures.md).
+     - dc_corners and cm_loops at every corner in the clean-clone CI, wall
+       time in doc/runtime.md
+   * - R28
+     - The block benches took about 250 of CI's 560 CPU-minutes at gear and
+       reltol 1e-4, and loaded the machine that loop_dc runs on.
+     - serious
+     - BLOCKS_FIX
+     - doc/runtime.md, CI table bench by bench
+   * - R29
+     - The loop benches released rst_n 4 clocks after the supply ramp,
+       against the 12 clocks of the datasheet.
+     - serious
+     - The fixture holds rst_n for 12 clocks, and every whole-modulator bench
+       takes its start-up from it. The averaging windows still start at clock
+       24.
+     - loop_sine, loop_dc, loop_mid and power rows
+   * - R30
+     - threshold_scale was read to within about 4.5% and printed 0.916
+       against the 0.9 limit.
+     - minor
+     - COMP_FIX
+     - own row threshold_scale at every corner
+   * - R31
+     - A 256-clock record cannot tell 63.7 from 72.5 dB, because the ideal
+       loop on the same stimulus reads 61 to 80 dB when its start moves by
+       1%.
+     - minor
+     - None in the circuit. The README states the scatter, and the SNDR claim
+       rests on the model.
+     - comes with the model, code for code against the transistors' record
+   * - R32
+     - The ota1 bench copied the adder's x1 branch by hand.
+     - minor
+     - R32_FIX
+     - ota1 bench
+   * - R33
+     - CI would overrun once the drawn core and the model land, because
+       loop_dc waited behind the block benches and configurations ran one
+       after another.
+     - serious
+     - The locked rows list the whole-circuit rows first, so their five runs
+       start at minute 0. make check runs the configurations side by side on
+       shares of the cores.
+     - clean-clone CI under 100 minutes, wall time in doc/runtime.md
+   * - R34
+     - model_error_fs would either fall outside loop_dc's time-out or read
+       another bench's folder.
+     - serious
+     - loop_dc will simulate only the few parameters that the DC comparison
+       needs, inside its own time-out.
+     - comes with the model (model_agreement); held on the model's pending
+       entry
+   * - R35
+     - A figure-based accuracy rule cannot judge a loosened tolerance on a
+       chaotic record.
+     - serious
+     - A setting is judged by each integrator's charge residual per clock and
+       by the end-state-corrected mean against reltol 1e-4.
+     - no loosened setting was adopted (doc/runtime.md)
+   * - R36
+     - sine_typical gates CI on a figure that its record cannot resolve.
+     - serious (risk)
+     - The row and its limit stay. A miss on scatter is answered with a
+       longer record or a steadier estimator.
+     - sine_typical at tt; the model's SNDR rows
+   * - R37
+     - The plan still described a switch across each Ci.
+     - minor
+     - None needed in the circuit, which shorts the outputs and ties the
+       summing nodes to their p2 level.
+     - reset_release and cm_loops
+   * - R38
+     - vcmo was still 0.12 V above its settled value when rst_n was released
+       at ss_cold.
+     - minor
+     - R38_FIX
+     - reset bench prints vcmo's distance from its settled value at the
+       release

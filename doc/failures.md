@@ -204,3 +204,9 @@ The narrow-mode power was brought down by keeping 2.5 of the ten bank units on i
 ## Operating point of the unpowered modulator
 
 The whole-modulator benches reached their first time point only through ngspice's transient fallback at ss_cold (dynamic and true gmin stepping and source stepping all failed). At t = 0 the supply and vref were still 0 V, but the 20 uA bias source and the input sources already stood at their levels. The input at 0.85 V then back-powered the chip through the PMOS halves of the input switches, whose gates sat at 0 V, and through their junctions, drawing 0.27 mA at ss_cold and 1.1 mA at tt. In the fallback's solution vcmo sat at 0.64 V and ibias at 0.42 V with vdd at 11 uV. Run S1 is `signoff sim` of 30 ns cuts of loop_dc at the four corners from a study configuration (build/study), on the tree of commit 8947f65 and on variants of it. Ramping the bias current alone left the fallback at ss_cold. Ramping the inputs alone removed it at every corner. With both ramped, every node starts at 0 V and the operating point converges at once. The fixture now ramps the bias current with the supply, and every whole-modulator deck ramps its input (the DC decks with a ramp of their own, the sine decks on a common mode that ramps).
+
+## xtrtol 3 stopped one step after the clkd edge
+
+xtrtol 3 cuts the iterations of a whole-modulator clock by about a third, but it stopped at tt 2.7 ns after a rising clock edge. Run X1 is `signoff sim` of a 1 us cut of loop_dc at tt from a study configuration, with `set xtrtol=3` and every time point of clkd, the selects and the thermometer outputs written out, on the tree of commit 8947f65 (12-clock hold). It stopped at 462.085 ns with 'timestep too small' and no node named, after 1,414 iterations at the last time point. The written points show the cause. The looser truncation control lets the quiet stretch between the comparator decisions and clkd grow to 0.3 to 0.5 ns steps, so the whole clkd edge falls inside one step at every clock (372 ps median, 479 ps at most, against 191 and 220 ps in run X2, the same cut at ngspice's own tolerance). The bridge into the logic sees the clock only at the end of that step. The co-simulation is then stepped to the event time inside a step that the analog side rejects and retries shorter, and since the co-simulated logic cannot step back, d_cosim reported 'XSPICE time is behind vtime' at every clock after the release, 40 to 60 ps behind. The selects still moved 0.1 ns after the logic's clock event, about 3 ns after the rising edge and more than 4.5 ns before p2, so they never reached the DAC late. The stop came at the first clock where the step after such an edge could not be completed.
+
+As a test of that cause, runs X3 and X4 added breakpoints every 40 ps from 1.6 to 3.6 ns after each rising edge (ten pulse sources on 1 Mohm loads in the study deck, not in the IP). Both ran 1 us at tt and ff_hot with no warning, with the clkd edge crossed in 8 to 16 ps steps, but at 286 points a clock against 206 for the plain setting, because every breakpoint restarts the step control. Run X5 put the breakpoints 0.2 ns apart. It ran 1 us at tt with no warning at 164 points a clock and 44,652 iterations, about 18% fewer iterations a nanosecond than run X2. That saving needs a grid of breakpoints tied to the clkd delay of each corner, which is a bench workaround and not a mend in the circuit, and it would still have to pass the accuracy rule and complete whole loop_dc records at four corners (about four CPU-hours). It was not adopted, and every whole-modulator bench keeps trapezoidal steps at reltol 3e-3 and ngspice's own truncation tolerance.
