@@ -56,7 +56,7 @@ The design targets are the margins that the schematic should keep before the fir
 
 A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV. The comparator sigma of 7.3 mV is over that budget. Nine samples lie within 6.5 mV, and the first trips at 18.4 mV. That offset is real: about 10 mV of it comes from the latch, which the preamplifier (gain about 1.0) does not reduce, and 8.5 mV from the input pairs. The earlier bench read that sample as 29.6 mV, because its trip point lay past the end of the fine ramp. The threshold scale is read from 14 decisions 1.27 levels apart, which leaves the figure within about 4.5% of the true scale. A 60-decision sweep at ss_hot reads 0.951 where the bench reads 0.916, so the row has more margin than it shows. The ota1 offset is the rms of the ten samples' offsets. Run C printed them without their sign, so the row's own sigma of that run (0.44 mV) describes the spread of their magnitudes, and the bench now keeps the sign.
 
-The SNDR of the -3 dBFS sine read 63.7 dB in run F, against 72.5 dB in runs D and E. The row still holds, and the cause has not been looked for. The landing between those runs squared up ckl, strengthened the first integrator's output short and cut ota2's booster compensation. The in-band noise of a 256-clock record sits in five bins, mostly in the two at the band edge, and the first cut read 65.7 and 74.8 dB on two runs of one commit, so the record resolves SNDR only to several dB. The 544-clock record (`make loop-long`) would settle it and was not run.
+The -3 dBFS sine read 63.7 dB in run F and 72.5 dB in run D, and these are one result. A 256-clock record leaves about four noise bins in band, mostly at the band edge. On the exact stimulus of loop_sine (280 clocks, the tone in bin 3, 24 clocks dropped, Hann window) the ideal loop reads 61.3 to 79.5 dB, with a median of 68.8 dB and a tenth percentile of 65.0 dB, over 200 draws of a 1% offset and small start states (equation runs of the design review, R31). A swing of 9 dB between two commits is therefore no finding, and a real loss of a few dB can hide in it too. The sine row shows that the whole circuit converts on transistors. The SNDR itself rests on the model, which will run the same input from the same state beside the transistor record, code for code. If the row ever misses on scatter alone, the answer is a longer record (`make loop-long`, 544 clocks, not run yet) or a steadier estimator, never a lower limit.
 
 rst_n must be held low for 12 clocks after the supplies reach their level. The bias lines need about four clocks after the supply ramp, and the common-mode loops need the rest to bring the integrator outputs near vcmo. A release after only four clocks swung x1 to 0.53 V at ss_cold, and the failure notes give the six attempts that led to the hold and to the stronger output short of the first integrator.
 
