@@ -78,6 +78,10 @@ xlon outn 0 cap_cmim w=14.4u l=14.4u
 
 btemp tk 0 v=temper+273.15
 
+* Against reltol 1e-4 every printed figure is the same to five digits at
+* tt and ff_hot.
+.option reltol=1e-3
+
 .control
 set num_threads=1
 op

@@ -1,6 +1,17 @@
 First OTA in its own integrator: gain, offset, loop phase margins
 .include spice/int1_network.spice
 .include spice/int2_network.spice
+.include spice/adder.spice
+
+* Against reltol 1e-4 runs at tt and ss_hot in both modes and at ff_hot in
+* narrow mode, gear at reltol 3e-3 moved the lowest gain by at most 0.03 dB,
+* the p1 phase margin by at most 0.03 deg and the offset by at most 2.3 uV.
+* The p2 margin rose by 0.15 to 0.22 deg, because the adder branch now resets
+* on p1r as in the adder (0.21 deg at tt at reltol 1e-4). Every operating point
+* of this bench ends in gmin stepping, so noopiter skips the plain Newton
+* attempt.
+.option method=gear reltol=3e-3 noopiter
+
 .param narrow=0
 .param tclk={15.625n + narrow*23.4375n}
 .csparam tc={tclk}
@@ -74,13 +85,8 @@ xl2sp c2p vcmo p2 p2b vdd 0 int2_switch
 xl2sn c2n vcmo p2 p2b vdd 0 int2_switch
 xc2p c2p vcmi2 cap_cmim w=7.2u l=7.2u m=2
 xc2n c2n vcmi2 cap_cmim w=7.2u l=7.2u m=2
-* The adder's x1 branch switches are twice the size of its u and x2 ones.
-xlap x1p adp p2 p2b vdd 0 tgate wn=10u wp=20u l=0.3u
-xlan x1n adn p2 p2b vdd 0 tgate wn=10u wp=20u l=0.3u
-xlrp adp vcmo p1 p1b vdd 0 tgate wn=10u wp=20u l=0.3u
-xlrn adn vcmo p1 p1b vdd 0 tgate wn=10u wp=20u l=0.3u
-xcap adp 0 cap_cmim w=7.2u l=7.2u m=4
-xcan adn 0 cap_cmim w=7.2u l=7.2u m=4
+xadp 0 x1p vcmo p2 p2b p1r p1rb vdd 0 adder_x1_branch
+xadn 0 x1n vcmo p2 p2b p1r p1rb vdd 0 adder_x1_branch
 
 * DC paths for the operating points
 * The summing nodes see 100 Mohm to a source and 100 Mohm across Ci, and the

@@ -37,6 +37,10 @@ xrs g h vdd 0 vdd 0 int1_output_short
 vg g 0 0
 vh h g 0.01
 
+* Against reltol 1e-4 every printed figure is the same to five digits at
+* tt and ss_cold.
+.option reltol=1e-3
+
 .control
 op
 let top = v(vdd)

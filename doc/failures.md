@@ -200,3 +200,20 @@ The ota1 bench drew the adder's x1 branch with 5/10 um switches, the size of the
 ## A quarter of the bias bank left x2 unsettled in narrow mode
 
 The narrow-mode power was brought down by keeping 2.5 of the ten bank units on in narrow mode, a quarter of the wide-mode bias where three units had given 0.3. A narrow-mode run of the whole modulator at tt with a separate supply for each block drew 0.94 mW, against 1.08 mW with three units. The ota2 bench then missed in narrow mode (`signoff sim signoff/sdm.toml ota2` at the four corners, with the bias change alone). It read 49.7 dB at ss_cold and 51.7 dB at ss_hot from the states at the end of p2, where the p1 states of the same runs gave 66.4 and 61.4 dB. So this was residue, not gain. At the top of the ramp x2 overshot by about 15 mV and came back over several nanoseconds, and 0.34 mV was left on the summing nodes when p2 ended. The boosters run on a quarter of their wide-mode current in narrow mode, and their 0.12 pF compensation made them too slow for the main loop there. ota2's compensation capacitors were cut to 0.074 pF. That brought the p2 reading back to 57.8 dB at ss_cold and left 67.0 deg of phase margin at ff_hot in narrow mode, the lowest of the bench (run N in the README). In single runs of the same decks, 0.061 pF gave 60.7 dB at ss_cold but only 65.5 deg at ff_hot. Doubling the booster tails with the old capacitors gave 58.5 dB at ss_cold, but would have cost about 12 uW in narrow mode.
+
+
+## Settle bench operating point at time zero
+
+signoff noted that the settle bench reached its operating point only through ngspice's transient fallback. The supply and vref ramps start at 0 V, but the DAC selects, the input common mode and the 20 uA bias current were at full value from time zero, so the operating point was that of an unpowered circuit fed through its switches and junctions. At ss_cold dynamic gmin stepping, true gmin stepping and source stepping all failed on it, and only the transient fallback converged (run B1). Every source now ramps up from zero over the first 10 ns, and the transient starts with uic from every node at zero. The integrators are released at the third clock while the bias lines are still settling, so the new start moved the levels of x1 in the measured cycles by about 4 mV at ss_hot, and the rising error from 0.28% to 0.33% (run B2). A release after 12 clocks put x1 at -0.264 and +0.267 V, the symmetric levels that the bench aims at, and read 0.37% rising and 0.26% falling at ss_hot (run B3). It was not taken, because it moves the figure by more than a tenth of its margin.
+
+## Settle warm-up cut to 14 clocks
+
+With 14 warm-up clocks instead of 24, the settle bench read 0.34% rising at ss_hot at reltol 1e-4, against 0.28% for the bench as it was (run B3). Most of that came from the new start, but the shorter warm-up saved only 10 to 15 s a run, so the bench keeps 24 clocks.
+
+## ota1 bench with a coarser step cap
+
+A 0.5 ns step with a 1 ns cap (gear, reltol 1e-3) saved no time in the ota1 bench against the 0.2 ns cap, because the truncation error sets the steps, and it moved the gain at tt from 59.96 to 60.48 dB (run B3). The bench keeps its 0.2 ns cap.
+
+## signoff sim ran the offset samples
+
+`signoff sim signoff/sdm.toml ota1 --corner tt` also runs the ten mismatch samples of the offset row, and it ran them at ss_hot and ff_hot as well. The first baseline runs were stopped in their samples, and every single-corner run after them used `--samples 0`.
