@@ -3,13 +3,13 @@ First OTA in its own integrator: gain, offset, loop phase margins
 .include spice/int2_network.spice
 .include spice/adder.spice
 
-* Against reltol 1e-4 runs at tt and ss_hot in both modes and at ff_hot in
-* narrow mode, gear at reltol 3e-3 moved the lowest gain by at most 0.03 dB,
-* the p1 phase margin by at most 0.03 deg and the offset by at most 2.3 uV.
-* The p2 margin rose by 0.15 to 0.22 deg, because the adder branch now resets
-* on p1r as in the adder (0.21 deg at tt at reltol 1e-4). Every operating point
-* of this bench ends in gmin stepping, so noopiter skips the plain Newton
-* attempt.
+* Against reltol 1e-4 runs at tt, ss_cold and ss_hot in both modes and at
+* ff_hot in narrow mode, gear at reltol 3e-3 moved the lowest gain by at most
+* 0.06 dB, the p1 phase margin by at most 0.03 deg and the offset by at most
+* 2.3 uV (1.2 uV in three mismatch samples at tt). The p2 margin rose by 0.15
+* to 0.27 deg, because the adder branch now resets on p1r as in the adder
+* (0.21 deg at tt at reltol 1e-4). Every operating point of this bench ends in
+* gmin stepping, so noopiter skips the plain Newton attempt.
 .option method=gear reltol=3e-3 noopiter
 
 .param narrow=0

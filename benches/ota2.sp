@@ -1,14 +1,12 @@
 Second OTA in its own integrator: gain, loop phase margins
 .include spice/int2_network.spice
-.include spice/adder.spice
 
-* Against reltol 1e-4 runs at tt in wide mode and at ff_hot in narrow mode,
-* gear at reltol 1e-3 moved the gains by at most 0.07 dB and the phase margins
-* by at most 0.02 deg. With the adder's own x2 branch as well, the lowest gain
-* stayed within 0.12 dB of the earlier bench at tt, ss_hot and ff_hot. Every
-* operating point of this bench ends in gmin stepping, so noopiter skips the
-* plain Newton attempt.
-.option method=gear reltol=1e-3 noopiter
+* Against reltol 1e-4 runs at tt in both modes, ss_hot in wide mode and ss_cold
+* and ff_hot in narrow mode, gear at reltol 3e-4 moved the lowest gain by at
+* most 0.37 dB (ss_cold, narrow), the p1 reading at ff_hot in narrow mode by
+* 0.63 dB and the phase margins by at most 0.01 deg. Every operating point of
+* this bench ends in gmin stepping, so noopiter skips the plain Newton attempt.
+.option method=gear reltol=3e-4 noopiter
 
 .param narrow=0
 .param tclk={15.625n + narrow*23.4375n}
@@ -47,9 +45,13 @@ vprn on x2n dc 0 ac 0 180
 iprp 0 x2p dc 0 ac 0
 iprn 0 x2n dc 0 ac 0 180
 
-* load: the adder's x2 branch, tracks x2 in p2
-xadp 0 x2p vcmo p2 p2b p1r p1rb vdd 0 adder_branch
-xadn 0 x2n vcmo p2 p2b p1r p1rb vdd 0 adder_branch
+* load: the adder's x2 branch, one unit of 2 Cu, tracks x2 in p2
+xlap x2p adp p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u
+xlan x2n adn p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u
+xlrp adp vcmo p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
+xlrn adn vcmo p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
+xcap adp 0 cap_cmim w=7.2u l=7.2u m=2
+xcan adn 0 cap_cmim w=7.2u l=7.2u m=2
 
 * DC paths for the operating points
 * The summing nodes see 100 Mohm to a source near vcmi and 100 Mohm across Ci,

@@ -217,3 +217,11 @@ A 0.5 ns step with a 1 ns cap (gear, reltol 1e-3) saved no time in the ota1 benc
 ## signoff sim ran the offset samples
 
 `signoff sim signoff/sdm.toml ota1 --corner tt` also runs the ten mismatch samples of the offset row, and it ran them at ss_hot and ff_hot as well. The first baseline runs were stopped in their samples, and every single-corner run after them used `--samples 0`.
+
+## ota2 bench load resets on p1, the adder on p1r
+
+The ota2 bench draws its load, the adder's x2 branch, by hand and resets it on p1, where the adder resets its branches on p1r, the late part of p1. With the adder's own branch subcircuit in its place, the bench read 55.98 dB from the p2 states at ss_cold in narrow mode at reltol 1e-4, against 57.74 dB with the hand-drawn copy, and the p2 phase margins rose by 0.3 to 0.4 deg (run B3). The lowest gain moved by 0.05 dB or less at tt in wide mode and at ff_hot in narrow mode. The bench keeps the hand-drawn copy for now, and the cause has not been looked into.
+
+## ota2 bench at reltol 1e-3
+
+Gear at reltol 1e-3 halved the run time of the ota2 bench, but it read 56.96 dB from the p2 states at ss_cold in narrow mode against 57.74 dB at reltol 1e-4 (run B3), a tenth of the margin to the 50 dB limit. Those states end before the loop has settled, so the reading follows the small residue. The bench runs at 3e-4, which read 57.37 dB there.
