@@ -210,9 +210,9 @@ signoff noted that the settle bench reached its operating point only through ngs
 
 With 14 warm-up clocks instead of 24, the settle bench read 0.34% rising at ss_hot at reltol 1e-4, against 0.28% for the bench as it was (run B3). Most of that came from the new start, but the shorter warm-up saved only 10 to 15 s a run, so the bench keeps 24 clocks.
 
-## ota1 bench with a coarser step cap
+## Cheaper settings that the ota1 bench did not take
 
-A 0.5 ns step with a 1 ns cap (gear, reltol 1e-3) saved no time in the ota1 bench against the 0.2 ns cap, because the truncation error sets the steps, and it moved the gain at tt from 59.96 to 60.48 dB (run B3). The bench keeps its 0.2 ns cap.
+Three settings were tried against the bench at gear and reltol 3e-3 (run B3). A 0.5 ns step with a 1 ns cap (at reltol 1e-3) saved no time against the 0.2 ns cap, because the truncation error sets the steps, and it moved the gain at tt from 59.96 to 60.48 dB. Trapezoidal steps at reltol 3e-3 saved a fifth of the time and read 59.60 dB at tt against 59.97 dB at reltol 1e-4. Gear at reltol 1e-2 saved a fifth as well, but read 57.49 and 60.96 dB at ss_hot in wide and narrow mode, against 57.71 and 61.43 dB at reltol 1e-4.
 
 ## signoff sim ran the offset samples
 
