@@ -1,5 +1,13 @@
 Second OTA in its own integrator: gain, loop phase margins
 .include spice/int2_network.spice
+
+* Against reltol 1e-4 runs at tt in both modes, ss_hot in wide mode and ss_cold
+* and ff_hot in narrow mode, gear at reltol 3e-4 moved the lowest gain by at
+* most 0.37 dB (ss_cold, narrow), the p1 reading at ff_hot in narrow mode by
+* 0.63 dB and the phase margins by at most 0.01 deg. Every operating point of
+* this bench ends in gmin stepping, so noopiter skips the plain Newton attempt.
+.option method=gear reltol=3e-4 noopiter
+
 .param narrow=0
 .param tclk={15.625n + narrow*23.4375n}
 .csparam tc={tclk}

@@ -210,3 +210,28 @@ The whole-modulator benches reached their first time point only through ngspice'
 xtrtol 3 cuts the iterations of a whole-modulator clock by about a third, but it stopped at tt 2.7 ns after a rising clock edge. Run X1 is `signoff sim` of a 1 us cut of loop_dc at tt from a study configuration, with `set xtrtol=3` and every time point of clkd, the selects and the thermometer outputs written out, on the tree of commit 8947f65 (12-clock hold). It stopped at 462.085 ns with 'timestep too small' and no node named, after 1,414 iterations at the last time point. The written points show the cause. The looser truncation control lets the quiet stretch between the comparator decisions and clkd grow to 0.3 to 0.5 ns steps, so the whole clkd edge falls inside one step at every clock (372 ps median, 479 ps at most, against 191 and 220 ps in run X2, the same cut at ngspice's own tolerance). The bridge into the logic sees the clock only at the end of that step. The co-simulation is then stepped to the event time inside a step that the analog side rejects and retries shorter, and since the co-simulated logic cannot step back, d_cosim reported 'XSPICE time is behind vtime' at every clock after the release, 40 to 60 ps behind. The selects still moved 0.1 ns after the logic's clock event, about 3 ns after the rising edge and more than 4.5 ns before p2, so they never reached the DAC late. The stop came at the first clock where the step after such an edge could not be completed.
 
 As a test of that cause, runs X3 and X4 added breakpoints every 40 ps from 1.6 to 3.6 ns after each rising edge (ten pulse sources on 1 Mohm loads in the study deck, not in the IP). Both ran 1 us at tt and ff_hot with no warning, with the clkd edge crossed in 8 to 16 ps steps, but at 286 points a clock against 206 for the plain setting, because every breakpoint restarts the step control. Run X5 put the breakpoints 0.2 ns apart. It ran 1 us at tt with no warning at 164 points a clock and 44,652 iterations, about 18% fewer iterations a nanosecond than run X2. That saving needs a grid of breakpoints tied to the clkd delay of each corner, which is a bench workaround and not a mend in the circuit, and it would still have to pass the accuracy rule and complete whole loop_dc records at four corners (about four CPU-hours). It was not adopted, and every whole-modulator bench keeps trapezoidal steps at reltol 3e-3 and ngspice's own truncation tolerance.
+
+
+## Settle bench operating point at time zero
+
+signoff noted that the settle bench reached its operating point only through ngspice's transient fallback. The supply and vref ramps start at 0 V, but the DAC selects, the input common mode and the 20 uA bias current were at full value from time zero, so the operating point was that of an unpowered circuit fed through its switches and junctions. At ss_cold dynamic gmin stepping, true gmin stepping and source stepping all failed on it, and only the transient fallback converged (run B1). Every source now ramps up from zero over the first 10 ns, and the transient starts with uic from every node at zero. The integrators are released at the third clock while the bias lines are still settling, so the new start moved the levels of x1 in the measured cycles by about 4 mV at ss_hot, and the rising error from 0.28% to 0.33% (run B2). A release after 12 clocks put x1 at -0.264 and +0.267 V, the symmetric levels that the bench aims at, and read 0.37% rising and 0.26% falling at ss_hot (run B3). It was not taken, because it moves the figure by more than a tenth of its margin.
+
+## Settle warm-up cut to 14 clocks
+
+With 14 warm-up clocks instead of 24, the settle bench read 0.34% rising at ss_hot at reltol 1e-4, against 0.28% for the bench as it was (run B3). Most of that came from the new start, but the shorter warm-up saved only 10 to 15 s a run, so the bench keeps 24 clocks.
+
+## Cheaper settings that the ota1 bench did not take
+
+Three settings were tried against the bench at gear and reltol 3e-3 (run B3). A 0.5 ns step with a 1 ns cap (at reltol 1e-3) saved no time against the 0.2 ns cap, because the truncation error sets the steps, and it moved the gain at tt from 59.96 to 60.48 dB. Trapezoidal steps at reltol 3e-3 saved a fifth of the time and read 59.60 dB at tt against 59.97 dB at reltol 1e-4. Gear at reltol 1e-2 saved a fifth as well, but read 57.49 and 60.96 dB at ss_hot in wide and narrow mode, against 57.71 and 61.43 dB at reltol 1e-4.
+
+## signoff sim ran the offset samples
+
+`signoff sim signoff/sdm.toml ota1 --corner tt` also runs the ten mismatch samples of the offset row, and it ran them at ss_hot and ff_hot as well. The first baseline runs were stopped in their samples, and every single-corner run after them used `--samples 0`.
+
+## ota2 bench load resets on p1, the adder on p1r
+
+The ota2 bench draws its load, the adder's x2 branch, by hand and resets it on p1, where the adder resets its branches on p1r, the late part of p1. With the adder's own branch subcircuit in its place, the bench read 55.98 dB from the p2 states at ss_cold in narrow mode at reltol 1e-4, against 57.74 dB with the hand-drawn copy, and the p2 phase margins rose by 0.3 to 0.4 deg (run B3). The lowest gain moved by 0.05 dB or less at tt in wide mode and at ff_hot in narrow mode. The bench keeps the hand-drawn copy for now, and the cause has not been looked into.
+
+## ota2 bench at reltol 1e-3
+
+Gear at reltol 1e-3 halved the run time of the ota2 bench, but it read 56.96 dB from the p2 states at ss_cold in narrow mode against 57.74 dB at reltol 1e-4 (run B3), a tenth of the margin to the 50 dB limit. Those states end before the loop has settled, so the reading follows the small residue. The bench runs at 3e-4, which read 57.37 dB there.
