@@ -1,5 +1,6 @@
 Second OTA in its own integrator: gain, loop phase margins
 .include spice/int2_network.spice
+.include spice/adder.spice
 
 * Against reltol 1e-4 runs at tt in both modes, ss_hot in wide mode and ss_cold
 * and ff_hot in narrow mode, gear at reltol 3e-4 moved the lowest gain by at
@@ -45,13 +46,9 @@ vprn on x2n dc 0 ac 0 180
 iprp 0 x2p dc 0 ac 0
 iprn 0 x2n dc 0 ac 0 180
 
-* load: the adder's x2 branch, one unit of 2 Cu, tracks x2 in p2
-xlap x2p adp p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u
-xlan x2n adn p2 p2b vdd 0 tgate wn=5u wp=10u l=0.3u
-xlrp adp vcmo p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
-xlrn adn vcmo p1 p1b vdd 0 tgate wn=5u wp=10u l=0.3u
-xcap adp 0 cap_cmim w=7.2u l=7.2u m=2
-xcan adn 0 cap_cmim w=7.2u l=7.2u m=2
+* next stage: the adder's own x2 branch, top plates on ground
+xadp 0 x2p vcmo p2 p2b p1r p1rb vdd 0 adder_branch
+xadn 0 x2n vcmo p2 p2b p1r p1rb vdd 0 adder_branch
 
 * DC paths for the operating points
 * The summing nodes see 100 Mohm to a source near vcmi and 100 Mohm across Ci,

@@ -235,3 +235,7 @@ The ota2 bench draws its load, the adder's x2 branch, by hand and resets it on p
 ## ota2 bench at reltol 1e-3
 
 Gear at reltol 1e-3 halved the run time of the ota2 bench, but it read 56.96 dB from the p2 states at ss_cold in narrow mode against 57.74 dB at reltol 1e-4 (run B3), a tenth of the margin to the 50 dB limit. Those states end before the loop has settled, so the reading follows the small residue. The bench runs at 3e-4, which read 57.37 dB there.
+
+## ota2 bench takes the adder's own x2 branch
+
+The hand-drawn copy of the x2 branch in the ota2 bench reset on p1, so ota2 was judged against a load that the modulator does not have. The bench now loads x2 with the adder's own branch subcircuit, which resets on p1r. Run P1 is `signoff sim signoff/sdm.toml ota2` at the four corners in both modes on that bench (gear at reltol 3e-4). The lowest gain reads 55.71 dB at ss_cold in narrow mode, from the states at the end of p2, where the p1 states of the same run read 66.60 dB. The reading at the end of p2 follows the small residue that the loop has not yet settled, as in the earlier note on the clocked ota2 gain, and the later reset of the branch leaves a little more of it. Every other corner and mode reads 57.23 dB or more, and the lowest phase margin is 66.98 deg at ff_hot in narrow mode, as before. The row (50 dB) and the 53 dB target still hold with the real load.
