@@ -65,15 +65,17 @@ xl14 d14 0 cparasitic c=10f
 set num_threads=1
 let tp = 1/64e6
 let t0 = tp/2 + 1n
-let nsweep = 14
+let nsweep = 10
+let nouter = 4
+let nmiddle = 7
 let ntap = 15
 
 * run timing
-* Every run starts from the operating point with the adder in reset, tracks u
-* through one p2 and stops 3 ns after the edge, before p1r and the precharge.
-* Runs that cross the precharge edge at a loose tolerance can stop with
-* 'timestep too small' or flip SR latches there (ff_hot, and tt mismatch
-* sample 4), so only the delay run crosses them, at reltol 1e-4.
+* Every decision run starts from the operating point with the adder in reset,
+* tracks u through one p2 and stops 3 ns after the edge, before p1r and the
+* precharge. Runs that cross the precharge edge at a loose tolerance can stop
+* with 'timestep too small' or flip SR latches there (ff_hot, and tt mismatch
+* sample 4), so only the delay run crosses them, at reltol 3e-4.
 let tsum = t0 - 0.1n
 let tprobe = t0 + 3n
 let tjump = t0 + 1n
@@ -85,23 +87,28 @@ let per = 2*tp
 * results that outlive their runs
 * A vector made before the first analysis stays visible from every later
 * plot. One made after it is lost with its plot when the next run starts.
-let nd = nsweep
+let nd = nsweep + 2*nouter + nmiddle
 let uin = vector(nd)
 let ssum = vector(nd)
 let bits = vector(ntap*nd)
+let tap = vector(3)
+let tap[0] = 0
+let tap[1] = ntap - 1
+let tap[2] = 7
+let ulo = vector(3)
+let uhi = vector(3)
+let slo = vector(3)
+let shi = vector(3)
+let bracket = 0*vector(3)
 let j = 0
+let k = 0
+let m = 0
 let u = 0
 let upv = 0
 let unv = 0
 let half = 0
 let vrefv = 0
 let ucm = 0.6
-let j7 = 0
-let ulo = 0
-let uhi = 0
-let slo = 0
-let shi = 0
-let um = 0
 let ucen = 0
 let uqv = 0
 let offset_mv = 1e4
@@ -110,27 +117,71 @@ let delay_rise = 1
 let delay_fall = 1
 let delay_ns = 1e9
 
-* sweep, one decision a run at 14 inputs from -1.1 V to +1.1 V
-* The inputs are 1.27 levels apart. A step near one level would put every
-* threshold at the same place between two decisions and read a scale of 1
-* whatever the spacing. u and the sum node are read 0.1 ns before the edge.
-* Gear at reltol 3e-3 took the same decisions as 1e-4. Every operating point
-* skips the plain Newton attempt, which always fails here and costs 100
-* iterations before gmin stepping.
+* decisions, one a run
+* The first 10 sweep u from -1.1 V to +1.1 V in steps of 1.83 levels. The
+* rest bisect the brackets that the sweep leaves around comparators 0, 14 and
+* 7, four halvings for each outer one and seven for the middle one. u and the
+* sum node are read 0.1 ns before the edge.
+* Every operating point skips the plain Newton attempt, which always fails
+* here and costs 100 iterations before gmin stepping.
+* Gear at reltol 3e-3 took the same sweep and outer decisions as reltol 1e-4
+* at the four corners and in tt mismatch sample 4 (run K6), so the scale came
+* out the same. One middle probe went the other way at ff_hot and one at
+* ss_hot. Each lay on the trip point itself, where the two tolerances shared
+* it as a bracket end, so both offsets were within half a step (0.18 mV) of
+* the trip and one step apart.
 option method=gear reltol=3e-3 noopiter
-repeat 14
-  let u = -1.1 + 2.2*j/(nd - 1)
+while j < nd
+  if j lt nsweep
+    let u = -1.1 + 2.2*j/(nsweep - 1)
+  else
+    if j eq nsweep
+      let m = 0
+      while m < 3
+        let k = tap[m]
+        let ulo[m] = uin[0]
+        let uhi[m] = uin[nsweep - 1]
+        let slo[m] = ssum[0]
+        let shi[m] = ssum[nsweep - 1]
+        let n = 1
+        while n < nsweep
+          if bracket[m] lt 0.5
+            if bits[k*nd + n] gt 0.5
+              if bits[k*nd + n - 1] lt 0.5
+                let ulo[m] = uin[n - 1]
+                let uhi[m] = uin[n]
+                let slo[m] = ssum[n - 1]
+                let shi[m] = ssum[n]
+                let bracket[m] = 1
+              end
+            end
+          end
+          let n = n + 1
+        end
+        let m = m + 1
+      end
+    end
+    let m = 2
+    if j lt nsweep + 2*nouter
+      let m = 1
+    end
+    if j lt nsweep + nouter
+      let m = 0
+    end
+    let u = (ulo[m] + uhi[m])/2
+  end
+
   let upv = ucm + u/2
   let unv = ucm - u/2
   alter @vup[pulse] = [ $&upv $&upv $&t0 50p 50p 1 2 ]
   alter @vun[pulse] = [ $&unv $&unv $&t0 50p 50p 1 2 ]
   tran 0.1n $&tprobe 0 0.2n
-  meas tran up_sweep find v(up) at=$&tsum
-  meas tran un_sweep find v(un) at=$&tsum
-  meas tran sump_sweep find v(sump) at=$&tsum
-  meas tran sumn_sweep find v(sumn) at=$&tsum
-  let uin[j] = up_sweep - un_sweep
-  let ssum[j] = sump_sweep - sumn_sweep
+  meas tran up_run find v(up) at=$&tsum
+  meas tran un_run find v(un) at=$&tsum
+  meas tran sump_run find v(sump) at=$&tsum
+  meas tran sumn_run find v(sumn) at=$&tsum
+  let uin[j] = up_run - un_run
+  let ssum[j] = sump_run - sumn_run
   let half = v(vdd)[0]/2
   let vrefv = v(vref)[0]
   let last = length(v(d7)) - 1
@@ -149,36 +200,59 @@ repeat 14
   let bits[12*nd + j] = v(d12)[last] gt half
   let bits[13*nd + j] = v(d13)[last] gt half
   let bits[14*nd + j] = v(d14)[last] gt half
+
+  * halve the bracket of this run's comparator
+  * The bracket takes the u read back from the run, so that it agrees with
+  * the trip points below.
+  if j ge nsweep
+    let k = tap[m]
+    if bits[k*nd + j] gt 0.5
+      let uhi[m] = uin[j]
+      let shi[m] = ssum[j]
+    else
+      let ulo[m] = uin[j]
+      let slo[m] = ssum[j]
+    end
+  end
   let j = j + 1
 end
 
-* trip points, halfway between the last low and the first high decision
-* A comparator that is high at the first decision or never goes high keeps a
-* trip point far outside the sweep, which spoils the fit and the code check.
+* trip points, halfway between the lowest high decision and the highest low decision under it
+* A comparator that is high at the lowest input or never goes high keeps a
+* trip point far outside the sweep, which spoils the scale and the code check.
 let trip = vector(ntap)
-let first = vector(ntap)
 let missing = 0
 let k = 0
 while k < ntap
-  let trip[k] = 10
-  let first[k] = 0
-  let found = 0
-  if bits[k*nd] gt 0.5
-    let missing = missing + 1
-    let found = 1
-  end
-  let j = 1
+  let uh = 10
+  let ul = -10
+  let j = 0
   while j < nd
-    if found lt 0.5
-      if bits[k*nd + j] gt 0.5
-        let trip[k] = (uin[j - 1] + uin[j])/2
-        let first[k] = j
-        let found = 1
+    if bits[k*nd + j] gt 0.5
+      if uin[j] lt uh
+        let uh = uin[j]
       end
     end
     let j = j + 1
   end
-  if found lt 0.5
+  let j = 0
+  while j < nd
+    if bits[k*nd + j] lt 0.5
+      if uin[j] lt uh
+        if uin[j] gt ul
+          let ul = uin[j]
+        end
+      end
+    end
+    let j = j + 1
+  end
+  let trip[k] = (ul + uh)/2
+  if uh gt 9
+    let trip[k] = 10
+    let missing = missing + 1
+  end
+  if ul lt -9
+    let trip[k] = 10
     let missing = missing + 1
   end
   let k = k + 1
@@ -206,63 +280,29 @@ while j < nd
   let j = j + 1
 end
 
-* threshold scale, slope of the trip points against 2m/15 vref
-let sxx = 0
-let sxt = 0
-let k = 0
-while k < ntap
-  let x = 2*(k - 7)/15*vrefv
-  let sxx = sxx + x*x
-  let sxt = sxt + x*trip[k]
-  let k = k + 1
-end
-let threshold_scale = sxt/sxx
+* threshold scale, span of the outer trip points against 28/15 vref
+* This is the mean threshold spacing over the ideal one. Four halvings of
+* the 244 mV sweep step leave each outer trip point within 7.6 mV of u, so
+* the scale is read to within 0.82% (printed as scale_resolution). The inner
+* thresholds sit closer together than the outer ones, so a fit over all 15
+* reads a few percent lower.
+let threshold_scale = (trip[ntap - 1] - trip[0])/(28/15*vrefv)
+let scale_resolution = (uhi[0] - ulo[0] + uhi[1] - ulo[1])/2/(28/15*vrefv)
 
-* sum-node swing per volt of u, from the tracked samples
+* sum-node swing per volt of u
 let ubar = mean(uin)
 let sbar = mean(ssum)
 let attenuation = mean((uin - ubar)*(ssum - sbar))/mean((uin - ubar)*(uin - ubar))
-print threshold_scale wrong_codes attenuation
+print threshold_scale scale_resolution wrong_codes attenuation
 print trip
 
-* middle comparator bracket from the sweep
-* Without one the bisection has nothing to halve, and the offset and delay
-* keep failing values.
-let j7 = first[7]
-if j7 gt 0.5
-  let ulo = uin[j7 - 1]
-  let uhi = uin[j7]
-  let slo = ssum[j7 - 1]
-  let shi = ssum[j7]
-end
+* middle comparator offset at the sum node
+* Seven halvings of the sweep's bracket leave 0.35 mV at the sum node. Without
+* a bracket the offset and delay keep failing values.
 let uqv = 0.25*2/15*vrefv
-
-* bisection of the middle trip point, one decision a run
-* The sources are altered in place, so the circuit and its mismatch sample
-* stay as parsed. Six halvings of the sweep's bracket leave 0.5 mV at the sum
-* node. Reltol 1e-3 took the same decisions as 1e-4.
-option method=gear reltol=1e-3
-if j7 gt 0.5
-  repeat 6
-    let um = (ulo + uhi)/2
-    let upv = ucm + um/2
-    let unv = ucm - um/2
-    alter @vup[pulse] = [ $&upv $&upv $&t0 50p 50p 1 2 ]
-    alter @vun[pulse] = [ $&unv $&unv $&t0 50p 50p 1 2 ]
-    tran 0.1n $&tprobe 0 0.2n
-    meas tran sump_probe find v(sump) at=$&tsum
-    meas tran sumn_probe find v(sumn) at=$&tsum
-    let last = length(v(d7)) - 1
-    if v(d7)[last] gt half
-      let uhi = um
-      let shi = sump_probe - sumn_probe
-    else
-      let ulo = um
-      let slo = sump_probe - sumn_probe
-    end
-  end
-  let offset_mv = (slo + shi)/2*1e3
-  let ucen = (ulo + uhi)/2
+if bracket[2] gt 0.5
+  let offset_mv = (slo[2] + shi[2])/2*1e3
+  let ucen = (ulo[2] + uhi[2])/2
 end
 print offset_mv
 
@@ -273,8 +313,10 @@ print offset_mv
 * of its final level. Both delays start at a failing 1 s, because a measure
 * that finds no crossing keeps its old value. The flash current is the
 * average over the clock from 3 ns after edge 1.
-option method=gear reltol=1e-4
-if j7 gt 0.5
+* Reltol 3e-4 kept both delays within 1.6 ps of reltol 1e-4 on the same
+* input at the four corners (run K4), with 70% of the time points.
+option method=gear reltol=3e-4
+if bracket[2] gt 0.5
   let upa = ucm + (ucen + uqv)/2
   let upb = ucm + (ucen - uqv)/2
   let una = ucm - (ucen + uqv)/2
