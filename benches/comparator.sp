@@ -283,9 +283,7 @@ end
 * threshold scale, span of the outer trip points against 28/15 vref
 * This is the mean threshold spacing over the ideal one. Four halvings of
 * the 244 mV sweep step leave each outer trip point within 7.6 mV of u, so
-* the scale is read to within 0.82% (printed as scale_resolution). The inner
-* thresholds sit closer together than the outer ones, so a fit over all 15
-* reads a few percent lower.
+* the scale is read to within 0.82% (printed as scale_resolution).
 let threshold_scale = (trip[ntap - 1] - trip[0])/(28/15*vrefv)
 let scale_resolution = (uhi[0] - ulo[0] + uhi[1] - ulo[1])/2/(28/15*vrefv)
 

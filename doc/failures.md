@@ -200,3 +200,13 @@ The ota1 bench drew the adder's x1 branch with 5/10 um switches, the size of the
 ## A quarter of the bias bank left x2 unsettled in narrow mode
 
 The narrow-mode power was brought down by keeping 2.5 of the ten bank units on in narrow mode, a quarter of the wide-mode bias where three units had given 0.3. A narrow-mode run of the whole modulator at tt with a separate supply for each block drew 0.94 mW, against 1.08 mW with three units. The ota2 bench then missed in narrow mode (`signoff sim signoff/sdm.toml ota2` at the four corners, with the bias change alone). It read 49.7 dB at ss_cold and 51.7 dB at ss_hot from the states at the end of p2, where the p1 states of the same runs gave 66.4 and 61.4 dB. So this was residue, not gain. At the top of the ramp x2 overshot by about 15 mV and came back over several nanoseconds, and 0.34 mV was left on the summing nodes when p2 ended. The boosters run on a quarter of their wide-mode current in narrow mode, and their 0.12 pF compensation made them too slow for the main loop there. ota2's compensation capacitors were cut to 0.074 pF. That brought the p2 reading back to 57.8 dB at ss_cold and left 67.0 deg of phase margin at ff_hot in narrow mode, the lowest of the bench (run N in the README). In single runs of the same decks, 0.061 pF gave 60.7 dB at ss_cold but only 65.5 deg at ff_hot. Doubling the booster tails with the old capacitors gave 58.5 dB at ss_cold, but would have cost about 12 uW in narrow mode.
+
+## Threshold scale read from a fit to coarse trip points
+
+The comparator bench fitted a line through trip points that each lay halfway between two of 14 decisions 1.27 levels apart, so its threshold scale was known only to within about 4.5%. It read 0.916 at ss_hot (run K2), where a 60-decision sweep had read 0.951, and 0.979 at both tt and ss_cold (runs K1 and K2). The bench now sweeps 10 inputs, bisects comparators 0 and 14 inside the brackets that the sweep leaves, and takes the scale from the span between those two trip points over its ideal of 28/15 vref. That is the mean threshold spacing, and four halvings read it to within 0.82%. It reads 0.941 at ss_hot, 0.974 at ss_cold, 0.990 at tt and 1.039 at ff_hot (run K7), between 0.5% below and 2.7% above the old figures, which is within the old read-out's error.
+
+The extra bisections were paid for by a sweep of 10 inputs instead of 14, the middle bisection at reltol 3e-3 instead of 1e-3 and the delay run at reltol 3e-4 instead of 1e-4, so a run costs about what it did. With the two decks side by side (run K6), the new one took 64.6 CPU-seconds against 65.2 at tt and 67.6 against 67.4 at ss_cold, and the 14 runs that CI makes took about 871 CPU-seconds against 918 (runs K1, K2, K7 and K8). At reltol 3e-3 the middle bisection at six halvings let a probe in tt mismatch sample 4 go the other way, so that the offset read 6.60 mV against 7.08 mV at reltol 1e-4 (run K5). Such a probe lies on the trip point itself, and the reading stays within half a step of it, so the bisection takes a seventh halving (0.35 mV at the sum node, against 0.49 mV before) rather than the slower tolerance.
+
+## Outer comparators out of order in mismatch sample 4
+
+In tt mismatch sample 4, comparator 1 trips below comparator 0, and comparator 13 is still low at u = 0.932 V, where comparator 14 is already high. Both pairs of neighbours are therefore further apart in offset than a level (23.9 mV at the sum node). The rebuilt bench reads 2 wrong codes in that sample (runs K6 and K8), where the old one read 1 (run K1), because none of its 14 decisions fell between the lower two trip points. The middle comparator of that sample is 6.9 mV off. The outer comparators, whose reference pairs sit about 0.2 V apart, seem to carry larger offsets than the offset row shows, since that row reads only the middle one. The comparator was not changed. The sample's threshold scale reads 0.941, inside its limits.
