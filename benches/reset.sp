@@ -15,8 +15,10 @@ Whole modulator, reset released late in p1 and in the middle of p2
 .param u=0.5
 
 * rst_n is held for the 12 clocks of start-up after the supply ramp. The bias
-* lines settle about 4 clocks after the ramp, and the common-mode loops then
-* need the rest to bring both integrators' outputs near vcmo.
+* lines settle about 6 clocks after the ramp, and the integrators' outputs leave
+* the rail with them. vcmo and the output common modes are still 19 to 59 mV
+* high at the release and settle with the slowest pole of the bias divider
+* (about 100 ns), within 10 mV 18 (tt) to 23 (ss_cold) clocks after the ramp.
 .param trst=293.75n
 
 vsrcp srcp 0 pwl(0 0 {tramp} {0.6+u/2})
@@ -24,7 +26,17 @@ vsrcn srcn 0 pwl(0 0 {tramp} {0.6-u/2})
 rinp srcp inp 100
 rinn srcn inn 100
 
-.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(rst_n)
+* settled vcmo
+* A second bias cell on a DC supply gives the divider's DC level, which is
+* scaled to the supply at the release. In 800 ns runs of loop_dc the loop's own
+* vcmo settled 1 mV (tt) and 8 mV (ss_cold) above that level.
+vsupdc vsupdc 0 {vdd}
+rsupdc vsupdc vdddc 0.5
+irefdc vdddc ibiasdc 20u
+rbiasdc vdddc ibiasdc 10meg
+xbiasdc vdddc 0 ibiasdc 0 vbpdc vbpcdc vbncdc vbndc vcmi1dc vcmi2dc vcmodc bias
+
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(rst_n) v(vdd) v(xdut.vcmo) v(vdddc) v(vcmodc)
 
 .control
 
@@ -34,6 +46,10 @@ let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
 let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
 meas tran x1_late_p1 max x1 from=293.75n to=430n
 meas tran x2_late_p1 max x2 from=293.75n to=430n
+let vcmo_error = abs(v(xdut.vcmo) - v(vcmodc)*v(vdd)/v(vdddc))
+meas tran vcmo_late_p1 find vcmo_error at=293.75n
+let vcmo_error_mv = vcmo_late_p1*1e3
+print vcmo_error_mv
 let swing_v = x1_late_p1
 if x2_late_p1 > swing_v
   let swing_v = x2_late_p1
@@ -69,6 +85,10 @@ let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
 let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
 meas tran x1_mid_p2 max x1 from=299.22n to=430n
 meas tran x2_mid_p2 max x2 from=299.22n to=430n
+let vcmo_error = abs(v(xdut.vcmo) - v(vcmodc)*v(vdd)/v(vdddc))
+meas tran vcmo_mid_p2 find vcmo_error at=299.22n
+let vcmo_error_mv = vcmo_mid_p2*1e3
+print vcmo_error_mv
 let swing_v = x1_mid_p2
 if x2_mid_p2 > swing_v
   let swing_v = x2_mid_p2
