@@ -16,9 +16,9 @@ Whole modulator, reset released late in p1 and in the middle of p2
 
 * rst_n is held for the 12 clocks of start-up after the supply ramp. The bias
 * lines settle about 6 clocks after the ramp, and the integrators' outputs leave
-* the rail with them. vcmo and the output common modes are still 19 to 59 mV
+* the rail with them. vcmo and the output common modes are still 19 to 72 mV
 * high at the release and settle with the slowest pole of the bias divider
-* (about 100 ns), within 10 mV 18 (tt) to 23 (ss_cold) clocks after the ramp.
+* (about 100 ns), within 10 mV 18 (tt) to 24 (ss_hot) clocks after the ramp.
 .param trst=293.75n
 
 vsrcp srcp 0 pwl(0 0 {tramp} {0.6+u/2})
@@ -28,8 +28,8 @@ rinn srcn inn 100
 
 * settled vcmo
 * A second bias cell on a DC supply gives the divider's DC level, which is
-* scaled to the supply at the release. In 800 ns runs of loop_dc the loop's own
-* vcmo settled 1 mV (tt) and 8 mV (ss_cold) above that level.
+* scaled to the supply at the release. The loop's own vcmo settles 1 mV (tt) to
+* 10 mV (ss_hot) above that level.
 vsupdc vsupdc 0 {vdd}
 rsupdc vsupdc vdddc 0.5
 irefdc vdddc ibiasdc 20u

@@ -203,12 +203,22 @@ The narrow-mode power was brought down by keeping 2.5 of the ten bank units on i
 
 ## Operating point of the unpowered modulator
 
-The whole-modulator benches reached their first time point only through ngspice's transient fallback at ss_cold (dynamic and true gmin stepping and source stepping all failed). At t = 0 the supply and vref were still 0 V, but the 20 uA bias source and the input sources already stood at their levels. The input at 0.85 V then back-powered the chip through the PMOS halves of the input switches, whose gates sat at 0 V, and through their junctions, drawing 0.27 mA at ss_cold and 1.1 mA at tt. In the fallback's solution vcmo sat at 0.64 V and ibias at 0.42 V with vdd at 11 uV. Run S1 is `signoff sim` of 30 ns cuts of loop_dc at the four corners from a study configuration (build/study), on the tree of commit 8947f65 and on variants of it. Ramping the bias current alone left the fallback at ss_cold. Ramping the inputs alone removed it at every corner. With both ramped, every node starts at 0 V and the operating point converges at once. The fixture now ramps the bias current with the supply, and every whole-modulator deck ramps its input (the DC decks with a ramp of their own, the sine decks on a common mode that ramps). Run S2, 425 ns cuts of loop_dc at tt and ss_hot on commit 23340b0, ran to the end without the fallback in 22,959 and 22,586 iterations, against 23,417 for the same cut at tt in run S of the run-time notes. The old start is also fragile. With only a second bias cell on its own DC supply added beside the modulator, the reset bench of commit 8947f65 stopped with 'timestep too small' at 52.5 ns in the supply ramp at tt (run B1).
+The whole-modulator benches reached their first time point only through ngspice's transient fallback at ss_cold (dynamic and true gmin stepping and source stepping all failed). At t = 0 the supply and vref were still 0 V, but the 20 uA bias source and the input sources already stood at their levels. The input at 0.85 V then back-powered the chip through the PMOS halves of the input switches, whose gates sat at 0 V, and through their junctions, drawing 0.27 mA at ss_cold and 1.1 mA at tt. In the fallback's solution vcmo sat at 0.64 V and ibias at 0.42 V with vdd at 11 uV.
+
+Run S1 is `signoff sim` of 30 ns cuts of loop_dc at the four corners from a study configuration that includes the project's limits, on the tree of commit 8947f65 and on variants of it. Ramping the bias current alone left the fallback at ss_cold. Ramping the inputs alone removed it at every corner. With both ramped, every node starts at 0 V and the operating point converges at once. The fixture now ramps the bias current with the supply, and every whole-modulator deck ramps its input (the DC decks with a ramp of their own, the sine decks on a common mode that ramps). The 30 ns cuts of loop_sine, power and reset at ss_cold start the same way. Run S2, 425 ns cuts of loop_dc at tt and ss_hot on commit 23340b0, ran to the end without the fallback in 22,959 and 22,586 iterations, against 23,417 for the same cut at tt in run S of the run-time notes.
+
+The old start was also fragile. Run B1 is the reset bench of commit e191c02 on the start of commit 8947f65 (bias current and inputs at their levels from t = 0). With only the second bias cell of the new bench added beside the modulator, it stopped with 'timestep too small' at 52.5 ns in the supply ramp at tt.
 
 ## vcmo still settling at the release
 
-The review found vcmo at 0.677 V at the release at ss_cold, against 0.560 V settled. The reset bench now prints vcmo's distance from the divider's DC level at each release (vcmo_error_mv). On the old start it read 81.2 mV (late p1) and 83.7 mV (mid p2) at ss_cold (run B1). From the defined start of the previous note it reads 38.6 and 40.1 mV at ss_cold and 15.2 and 17.8 mV at tt (run R1).
+The review found vcmo at 0.677 V at the release at ss_cold, against 0.560 V settled. The reset bench now prints vcmo's distance from the divider's DC level at each release (vcmo_error_mv). On the old start it read 81.2 mV (late p1) and 83.7 mV (mid p2) at ss_cold (run B1). Run R1 is `signoff sim signoff/sdm.toml reset` at the four corners on commit e191c02. From the defined start of the previous note it reads 38.6 and 40.1 mV at ss_cold, 44.8 and 46.9 mV at ss_hot, 15.2 and 17.8 mV at tt and 3.6 and 0.2 mV at ff_hot.
 
-Run S3 took 800 ns cuts of loop_dc at ss_cold and tt and printed vcmo, vcmi1, vbn and both integrators' output common modes at every rising clock edge. At ss_cold vcmo lags the supply by 0.27 V at the end of the ramp, then overshoots to 0.71 V at 178 ns while both integrators' outputs still sit near the rail (x1 common mode 1.13 V) and vbn is still below its level. From there vcmo, vcmi1 and both output common modes fall together with a time constant of about 100 ns, which is the slowest pole of the bias divider (82 ns from the typical resistor and capacitor values, 99 ns with wcs resistors and capacitors). vcmo and both output common modes come within 10 mV of their final levels 23 clocks after the ramp at ss_cold and 18 at tt. At the release they are still 37 to 59 mV high at ss_cold and 19 to 28 mV high at tt. The loop's own vcmo settles 7.7 mV (ss_cold) and 1.1 mV (tt) above the divider's DC level.
+Run S3 took 800 ns cuts of loop_dc at ss_cold, ss_hot and tt on commit 23340b0, and printed vcmo, vcmi1, vbn and both integrators' output common modes at every rising clock edge. At ss_cold vcmo lags the supply by 0.27 V at the end of the ramp, then overshoots to 0.71 V at 178 ns while both integrators' outputs still sit near the rail (x1 common mode 1.13 V) and vbn is still below its level. From there vcmo, vcmi1 and both output common modes fall together with a time constant of 100 ns (ss_cold) to 115 ns (ss_hot), close to the slowest pole of the bias divider (82 ns from the typical resistor and capacitor values, 99 ns with wcs resistors and capacitors). The final levels below are fitted to the samples after 350 ns.
 
-Bringing vcmo within 10 mV by the release at ss_cold would need that pole about twice as fast, because the overshoot and its decay both scale with it. Halving the divider's resistance draws another 24 uW, more than the 17 uW left under the narrow-mode power target. Smaller decoupling trades against the kicks of the refresh and adder reset switches. Splitting each tap's decoupling between vdd and vss in the tap's own ratio removes only the lag of the ramp, and we expect that to make the overshoot larger, because the lag now partly offsets it. The bias was left as it is, and the time to a settled common mode goes to the datasheet instead.
+| Corner | vcmo above its final level at the release | Output common modes above theirs | Within 10 mV of the final levels | Final vcmo above the divider's DC level |
+|---|---|---|---|---|
+| tt | 19 mV | 27 and 28 mV | 18 clocks after the ramp | 1.1 mV |
+| ss_cold | 37 mV | 59 and 51 mV | 23 clocks | 7.7 mV |
+| ss_hot | 40 mV | 72 and 58 mV | 24 clocks | 10.2 mV |
+
+Bringing vcmo within 10 mV by the release at the slow corners would need that pole about twice as fast, because the overshoot and its decay both scale with it. Halving the divider's resistance draws another 24 uW, more than the 17 uW left under the narrow-mode power target. Smaller decoupling trades against the kicks of the refresh and adder reset switches. Splitting each tap's decoupling between vdd and vss in the tap's own ratio removes only the lag of the ramp, and we expect that to make the overshoot larger, because the lag now partly offsets it. The bias was left as it is, and the time to a settled common mode goes to the datasheet instead.
