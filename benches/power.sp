@@ -11,8 +11,11 @@ Whole-modulator supply power in both modes, idle input
 .param narrow=0 fclk=64e6 tramp=100n
 
 * idle input at the common mode, 100 ohm each side
-vsrcp srcp 0 pwl(0 0 {tramp} 0.6)
-vsrcn srcn 0 pwl(0 0 {tramp} 0.6)
+* The input stands at 0.6 V from t = 0. Ramped with the supply, it stopped the
+* wide run with 'timestep too small' in the clock generator's delay chain at
+* 149.9 ns at tt, and the operating point converges without it at tt.
+vsrcp srcp 0 0.6
+vsrcn srcn 0 0.6
 rinp srcp inp 100
 rinn srcn inn 100
 

@@ -12,6 +12,7 @@
 * at t = 0 is the unpowered circuit at rest. Decks ramp their inputs the same
 * way, because an input that stands at its level before the supply back-powers
 * the chip through the PMOS switches and the operating point fails at ss_cold.
+* The power deck runs at tt only and keeps a fixed input (see there).
 vsup vsup 0 pwl(0 0 {tramp} {vdd})
 rsup vsup vdd 0.5
 vrefsrc vrefsrc 0 pwl(0 0 {tramp} {vref})

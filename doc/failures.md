@@ -222,3 +222,7 @@ Run S3 took 800 ns cuts of loop_dc at ss_cold, ss_hot and tt on commit 23340b0, 
 | ss_hot | 40 mV | 72 and 58 mV | 24 clocks | 10.2 mV |
 
 Bringing vcmo within 10 mV by the release at the slow corners would need that pole about twice as fast, because the overshoot and its decay both scale with it. Halving the divider's resistance draws another 24 uW, more than the 17 uW left under the narrow-mode power target. Smaller decoupling trades against the kicks of the refresh and adder reset switches. Splitting each tap's decoupling between vdd and vss in the tap's own ratio removes only the lag of the ramp, and we expect that to make the overshoot larger, because the lag now partly offsets it. The bias was left as it is, and the time to a settled common mode goes to the datasheet instead.
+
+## Power deck stopped in the clock generator's delay chain
+
+Run P1, `signoff sim signoff/sdm.toml power --corner tt` on commit 3951b9c, stopped with 'timestep too small' at 149.9 ns, 3.0 ns after the third rising clock edge after the ramp, with the input ramped and the bias current ramped. A record of every node up to the stop shows e1, e2 and e3 of the clock generator's delay chain all switching inside the last 0.13 ns step, the same kind of stop as the slow ckl edge above. Run S6 took 200 ns cuts of the deck's wide run at tt. With either ramp alone the cut ran to the end in about 8,400 iterations, and with both it stopped at the same 149.9 ns. The power deck runs at tt only, where the operating point converges with the input at its level, so it keeps its fixed input. Run P2, the same command on the commit that restores it, read 2.955 mW wide and 0.943 mW narrow, as in run N. Run S7, a 425 ns cut of loop_sine at tt, and run S8, a 425 ns cut of loop_mid at ss_hot, both with the ramped input, ran to the end in 23,382 and 22,606 iterations. Which start trips this stop looks like chance, and the other whole-modulator decks may meet it on records longer than the ones run here.
