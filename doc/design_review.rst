@@ -148,7 +148,7 @@ for it, and R27 to R38 from the review of the corner work.
        trapezoidal steps, about 30% fewer iterations a clock than gear. The
        budget of 6 s a clock is not reached. The comparator bench went from
        about 10 to under 3 CPU-minutes a run.
-     - doc/runtime.md; dc_corners and cm_loops stay on the open list
+     - doc/runtime.md; dc_corners and cm_loops judged in CI since R27
    * - R17
      - The noise row had 2.4% of margin, because a separate Cs1 refers the
        OTA and kT/C noise through about 2.1.
@@ -209,7 +209,8 @@ for it, and R27 to R38 from the review of the corner work.
      - Fewer devices alone cannot meet the run-time budget.
      - serious
      - Not fixed. The iteration count a clock was not cut without moving x2
-       by more than 2 mV against reltol 1e-4.
+       by more than 2 mV against reltol 1e-4, and the budget is recorded as
+       out of reach (R27).
      - doc/runtime.md
    * - R25
      - A lower ota1 bandwidth would miss the settling row.
@@ -237,7 +238,11 @@ for it, and R27 to R38 from the review of the corner work.
      - The block benches took about 250 of CI's 560 CPU-minutes at gear and
        reltol 1e-4, and loaded the machine that loop_dc runs on.
      - serious
-     - BLOCKS_FIX
+     - Each block bench sets the tolerance that its figures need (ota1 gear
+       at 3e-3, ota2 gear at 3e-4, settle trapezoidal at 3e-3 from a defined
+       start, noise and tgate at 1e-3, the comparator's decisions at 3e-3 and
+       its delay run at 3e-4), each checked once against reltol 1e-4 with the
+       difference written in the deck.
      - doc/runtime.md, CI table bench by bench
    * - R29
      - The loop benches released rst_n 4 clocks after the supply ramp,
@@ -251,7 +256,9 @@ for it, and R27 to R38 from the review of the corner work.
      - threshold_scale was read to within about 4.5% and printed 0.916
        against the 0.9 limit.
      - minor
-     - COMP_FIX
+     - The outer thresholds are bisected inside their sweep brackets, so
+       threshold_scale is the mean spacing of thresholds 0 and 14 read to
+       within 0.82%, at the same CPU a run as before.
      - own row threshold_scale at every corner
    * - R31
      - A 256-clock record cannot tell 63.7 from 72.5 dB, because the ideal
@@ -264,7 +271,9 @@ for it, and R27 to R38 from the review of the corner work.
    * - R32
      - The ota1 bench copied the adder's x1 branch by hand.
      - minor
-     - R32_FIX
+     - The adder's branches are subcircuits of the adder, and the ota1 and
+       ota2 benches load their outputs with them. ota2's lowest gain then
+       reads 55.7 dB (ss_cold, narrow).
      - ota1 bench
    * - R33
      - CI would overrun once the drawn core and the model land, because
@@ -306,6 +315,11 @@ for it, and R27 to R38 from the review of the corner work.
      - vcmo was still 0.12 V above its settled value when rst_n was released
        at ss_cold.
      - minor
-     - R38_FIX
+     - The bias is unchanged, because settling inside the hold needs the
+       divider's slowest pole twice as fast and that costs more than the
+       narrow-mode target leaves. The datasheet gives the time from the
+       supply ramp to a settled common mode, 18 clocks at tt and 24 at
+       ss_hot. The 0.677 V came from a start through ngspice's transient
+       fallback, which the fixture no longer takes.
      - reset bench prints vcmo's distance from its settled value at the
        release

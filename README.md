@@ -58,7 +58,7 @@ A level is 23.9 mV at the comparators, so the plan's budget of a quarter level i
 
 The -3 dBFS sine read 63.7 dB in run F and 72.5 dB in run D, and these are one result. A 256-clock record leaves about four noise bins in band, mostly at the band edge. On the exact stimulus of loop_sine (280 clocks, the tone in bin 3, 24 clocks dropped, Hann window) the ideal loop reads 61.3 to 79.5 dB, with a median of 68.8 dB and a tenth percentile of 65.0 dB, over 200 draws of a 1% offset and small start states (equation runs of the design review, R31). A swing of 9 dB between two commits is therefore no finding, and a real loss of a few dB can hide in it too. The sine row shows that the whole circuit converts on transistors. The SNDR itself rests on the model, which will run the same input from the same state beside the transistor record, code for code. If the row ever misses on scatter alone, the answer is a longer record (`make loop-long`, 544 clocks, not run yet) or a steadier estimator, never a lower limit.
 
-rst_n must be held low for 12 clocks after the supplies reach their level. The bias lines need about four clocks after the supply ramp, and the common-mode loops need the rest to bring the integrator outputs near vcmo. A release after only four clocks swung x1 to 0.53 V at ss_cold, and the failure notes give the six attempts that led to the hold and to the stronger output short of the first integrator.
+rst_n must be held low for 12 clocks after the supplies reach their level. The bias lines take about six clocks after the supply ramp, and the common-mode loops must pull the integrator outputs down from the rail before the first code is taken. A release after only four clocks swung x1 to 0.53 V at ss_cold, and the failure notes give the six attempts that led to the hold and to the stronger output short of the first integrator. The common mode itself settles later. vcmo and both integrators' output common modes come within 10 mV of their final levels 18 clocks after the supply ramp at tt and 24 clocks at ss_hot, because the bias divider charges its decoupling with a time constant of about 100 ns, and the datasheet gives the figures. Faster settling would need that divider at about twice its current, more than the narrow-mode target leaves.
 
 Narrow mode keeps 2.5 of the bias bank's ten units on, where three units drew 1.08 mW (run C). The OTAs then run on a quarter of their wide-mode current, and ota2's boosters became too slow for its main loop at the slow corners, so their compensation capacitors were made smaller (the failure notes give the attempt). ota2's lowest phase margin fell from 72.0 to 67.0 deg (ff_hot, narrow mode). The corner crossings in doc/crossings.md were run before this change.
 

@@ -64,4 +64,14 @@ The clock generator makes non-overlapping phases from the input clock. p1 (clock
 
 While rst_n is low the pointer logic clears its outputs and both integrators are held empty, with the summing nodes tied to their p2 level and the two outputs of each OTA tied to each other. The logic registers rst_n on clkd and returns it as rst_int, which releases the integrators at the edge that registers the first code. rst_n may be released at any point of the clock.
 
-After power-up rst_n must stay low for at least 12 clocks once the supplies have reached their level. The bias lines take about four clocks after the supply ramp, and the common-mode loops take the rest to bring the integrator outputs near vcmo. Released 12 clocks after a 100 ns ramp, late in p1 or in the middle of p2, x1 and x2 stay within 0.28 V at every corner (run V). Released after only four clocks, x1 reached 0.53 V at ss_cold.
+After power-up rst_n must stay low for at least 12 clocks once the supplies have reached their level. The bias lines take about six clocks after the supply ramp, and the integrators must not take their first code before both common-mode loops have pulled the outputs down from the rail. A release after only four clocks swung x1 to 0.53 V at ss_cold.
+
+The common mode is still settling at the 12-clock release, because the divider that makes vcmo, vcmi1 and vcmi2 charges its decoupling with a time constant of about 100 ns. The loop converts normally meanwhile, with the integrator outputs' common mode a little high.
+
+| Corner | vcmo above its final level at the release | Output common modes above theirs | vcmo and both output common modes within 10 mV |
+|---|---|---|---|
+| tt | 19 mV | 28 mV | 18 clocks after the supply ramp (281 ns at 64 MHz) |
+| ss_cold | 37 mV | 59 mV | 23 clocks (359 ns) |
+| ss_hot | 40 mV | 72 mV | 24 clocks (375 ns) |
+
+These are schematic figures from 800 ns cuts of loop_dc (run S3, failure notes). Released 12 clocks after a 100 ns ramp, late in p1 or in the middle of p2, x1 and x2 stay within 0.28 V at every corner (run R1).
