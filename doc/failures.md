@@ -207,9 +207,9 @@ The whole-modulator benches reached their first time point only through ngspice'
 
 ## xtrtol 3 stopped one step after the clkd edge
 
-xtrtol 3 cuts the iterations of a whole-modulator clock by about a third, but it stopped at tt 2.7 ns after a rising clock edge. Run X1 is `signoff sim` of a 1 us cut of loop_dc at tt from a study configuration, with `set xtrtol=3` and every time point of clkd, the selects and the thermometer outputs written out, on the tree of commit 8947f65 (12-clock hold). It stopped at 462.085 ns with 'timestep too small' and no node named, after 1,414 iterations at the last time point. The written points show the cause. The looser truncation control lets the quiet stretch between the comparator decisions and clkd grow to 0.3 to 0.5 ns steps, so the whole clkd edge falls inside one step at every clock (372 ps median, 479 ps at most, against 191 and 220 ps in run X2, the same cut at ngspice's own tolerance). The bridge into the logic sees the clock only at the end of that step. The co-simulation is then stepped to the event time inside a step that the analog side rejects and retries shorter, and since the co-simulated logic cannot step back, d_cosim reported 'XSPICE time is behind vtime' at every clock after the release, 40 to 60 ps behind. The selects still moved 0.1 ns after the logic's clock event, about 3 ns after the rising edge and more than 4.5 ns before p2, so they never reached the DAC late. The stop came at the first clock where the step after such an edge could not be completed.
+xtrtol 3 cuts the iterations of a whole-modulator clock by about a third, but it stopped at tt 2.7 ns after a rising clock edge. Run Y1 is `signoff sim` of a 1 us cut of loop_dc at tt from a study configuration, with `set xtrtol=3` and every time point of clkd, the selects and the thermometer outputs written out, on the tree of commit 8947f65 (12-clock hold). It stopped at 462.085 ns with 'timestep too small' and no node named, after 1,414 iterations at the last time point. The written points show the cause. The looser truncation control lets the quiet stretch between the comparator decisions and clkd grow to 0.3 to 0.5 ns steps, so the whole clkd edge falls inside one step at every clock (372 ps median, 479 ps at most, against 191 and 220 ps in run Y2, the same cut at ngspice's own tolerance). The bridge into the logic sees the clock only at the end of that step. The co-simulation is then stepped to the event time inside a step that the analog side rejects and retries shorter, and since the co-simulated logic cannot step back, d_cosim reported 'XSPICE time is behind vtime' at every clock after the release, 40 to 60 ps behind. The selects still moved 0.1 ns after the logic's clock event, about 3 ns after the rising edge and more than 4.5 ns before p2, so they never reached the DAC late. The stop came at the first clock where the step after such an edge could not be completed.
 
-As a test of that cause, runs X3 and X4 added breakpoints every 40 ps from 1.6 to 3.6 ns after each rising edge (ten pulse sources on 1 Mohm loads in the study deck, not in the IP). Both ran 1 us at tt and ff_hot with no warning, with the clkd edge crossed in 8 to 16 ps steps, but at 286 points a clock against 206 for the plain setting, because every breakpoint restarts the step control. Run X5 put the breakpoints 0.2 ns apart. It ran 1 us at tt with no warning at 164 points a clock and 44,652 iterations, about 18% fewer iterations a nanosecond than run X2. That saving needs a grid of breakpoints tied to the clkd delay of each corner, which is a bench workaround and not a mend in the circuit, and it would still have to pass the accuracy rule and complete whole loop_dc records at four corners (about four CPU-hours). It was not adopted, and every whole-modulator bench keeps trapezoidal steps at reltol 3e-3 and ngspice's own truncation tolerance.
+As a test of that cause, runs Y3 and Y4 added breakpoints every 40 ps from 1.6 to 3.6 ns after each rising edge (ten pulse sources on 1 Mohm loads in the study deck, not in the IP). Both ran 1 us at tt and ff_hot with no warning, with the clkd edge crossed in 8 to 16 ps steps, but at 286 points a clock against 206 for the plain setting, because every breakpoint restarts the step control. Run Y5 put the breakpoints 0.2 ns apart. It ran 1 us at tt with no warning at 164 points a clock and 44,652 iterations, about 18% fewer iterations a nanosecond than run Y2. That saving needs a grid of breakpoints tied to the clkd delay of each corner, which is a bench workaround and not a mend in the circuit, and it would still have to pass the accuracy rule and complete whole loop_dc records at four corners (about four CPU-hours). It was not adopted, and every whole-modulator bench keeps trapezoidal steps at reltol 3e-3 and ngspice's own truncation tolerance.
 
 
 ## Settle bench operating point at time zero
@@ -238,7 +238,7 @@ Gear at reltol 1e-3 halved the run time of the ota2 bench, but it read 56.96 dB 
 
 ## ota2 bench takes the adder's own x2 branch
 
-The hand-drawn copy of the x2 branch in the ota2 bench reset on p1, so ota2 was judged against a load that the modulator does not have. The bench now loads x2 with the adder's own branch subcircuit, which resets on p1r. Run P1 is `signoff sim signoff/sdm.toml ota2` at the four corners in both modes on that bench (gear at reltol 3e-4). The lowest gain reads 55.71 dB at ss_cold in narrow mode, from the states at the end of p2, where the p1 states of the same run read 66.60 dB. The reading at the end of p2 follows the small residue that the loop has not yet settled, as in the earlier note on the clocked ota2 gain, and the later reset of the branch leaves a little more of it. Every other corner and mode reads 57.23 dB or more, and the lowest phase margin is 66.98 deg at ff_hot in narrow mode, as before. The row (50 dB) and the 53 dB target still hold with the real load.
+The hand-drawn copy of the x2 branch in the ota2 bench reset on p1, so ota2 was judged against a load that the modulator does not have. The bench now loads x2 with the adder's own branch subcircuit, which resets on p1r. Run A1 is `signoff sim signoff/sdm.toml ota2` at the four corners in both modes on that bench (gear at reltol 3e-4). The lowest gain reads 55.71 dB at ss_cold in narrow mode, from the states at the end of p2, where the p1 states of the same run read 66.60 dB. The reading at the end of p2 follows the small residue that the loop has not yet settled, as in the earlier note on the clocked ota2 gain, and the later reset of the branch leaves a little more of it. Every other corner and mode reads 57.23 dB or more, and the lowest phase margin is 66.98 deg at ff_hot in narrow mode, as before. The row (50 dB) and the 53 dB target still hold with the real load.
 
 ## Threshold scale read from a fit to coarse trip points
 
@@ -254,11 +254,11 @@ The whole-modulator benches reached their first time point only through ngspice'
 
 Run S1 is `signoff sim` of 30 ns cuts of loop_dc at the four corners from a study configuration that includes the project's limits, on the tree of commit 8947f65 and on variants of it. Ramping the bias current alone left the fallback at ss_cold. Ramping the inputs alone removed it at every corner. With both ramped, every node starts at 0 V and the operating point converges at once. The fixture now ramps the bias current with the supply, and every whole-modulator deck ramps its input (the DC decks with a ramp of their own, the sine decks on a common mode that ramps). The 30 ns cuts of loop_sine, power and reset at ss_cold start the same way. Run S2, 425 ns cuts of loop_dc at tt and ss_hot on commit 23340b0, ran to the end without the fallback in 22,959 and 22,586 iterations, against 23,417 for the same cut at tt in run S of the run-time notes.
 
-The old start was also fragile. Run B1 is the reset bench of commit e191c02 on the start of commit 8947f65 (bias current and inputs at their levels from t = 0). With only the second bias cell of the new bench added beside the modulator, it stopped with 'timestep too small' at 52.5 ns in the supply ramp at tt.
+The old start was also fragile. Run S9 is the reset bench of commit e191c02 on the start of commit 8947f65 (bias current and inputs at their levels from t = 0). With only the second bias cell of the new bench added beside the modulator, it stopped with 'timestep too small' at 52.5 ns in the supply ramp at tt.
 
 ## vcmo still settling at the release
 
-The review found vcmo at 0.677 V at the release at ss_cold, against 0.560 V settled. The reset bench now prints vcmo's distance from the divider's DC level at each release (vcmo_error_mv). On the old start it read 81.2 mV (late p1) and 83.7 mV (mid p2) at ss_cold (run B1). Run R1 is `signoff sim signoff/sdm.toml reset` at the four corners on commit e191c02. From the defined start of the previous note it reads 38.6 and 40.1 mV at ss_cold, 44.8 and 46.9 mV at ss_hot, 15.2 and 17.8 mV at tt and 3.6 and 0.2 mV at ff_hot.
+The review found vcmo at 0.677 V at the release at ss_cold, against 0.560 V settled. The reset bench now prints vcmo's distance from the divider's DC level at each release (vcmo_error_mv). On the old start it read 81.2 mV (late p1) and 83.7 mV (mid p2) at ss_cold (run S9). Run R1 is `signoff sim signoff/sdm.toml reset` at the four corners on commit e191c02. From the defined start of the previous note it reads 38.6 and 40.1 mV at ss_cold, 44.8 and 46.9 mV at ss_hot, 15.2 and 17.8 mV at tt and 3.6 and 0.2 mV at ff_hot.
 
 Run S3 took 800 ns cuts of loop_dc at ss_cold, ss_hot and tt on commit 23340b0, and printed vcmo, vcmi1, vbn and both integrators' output common modes at every rising clock edge. At ss_cold vcmo lags the supply by 0.27 V at the end of the ramp, then overshoots to 0.71 V at 178 ns while both integrators' outputs still sit near the rail (x1 common mode 1.13 V) and vbn is still below its level. From there vcmo, vcmi1 and both output common modes fall together with a time constant of 100 ns (ss_cold) to 115 ns (ss_hot), close to the slowest pole of the bias divider (82 ns from the typical resistor and capacitor values, 99 ns with wcs resistors and capacitors). The final levels below are fitted to the samples after 350 ns.
 

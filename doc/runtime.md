@@ -1,6 +1,6 @@
 # Run times of the whole modulator
 
-A whole-modulator transient spends most of its time evaluating PSP devices, so its cost is the number of MOS devices times the Newton iterations a clock. The device evaluation of sg13_lv runs through OSDI, and `.option bypass` changes nothing there: a 200 ns cut at ss_hot took 10,816 iterations with bypass on and off. The budget is 6 s a clock at every corner, so that a 280-clock run takes about 28 minutes.
+A whole-modulator transient spends most of its time evaluating PSP devices, so its cost is the number of MOS devices times the Newton iterations a clock. The device evaluation of sg13_lv runs through OSDI, and `.option bypass` changes nothing there: a 200 ns cut at ss_hot took 10,816 iterations with bypass on and off. The first budget was 6 s a clock at every corner, so that a 280-clock run would take about 28 minutes. It is out of reach as an iteration count (last section), and CI is planned on the measured cost instead.
 
 All figures below are ngspice 45 on one thread, on this project's 8-core design machine with six to ten other runs beside them, so the seconds carry about 20% of load noise. The iteration and point counts do not.
 
@@ -103,26 +103,77 @@ So the points a clock are set by how many separate edges the clock generator spr
 
 ## Choices
 
-- Every whole-modulator bench runs trap at reltol 3e-3.
-- The corner loops (loop_dc, loop_mid, reset) used gear until the ckl edge of the clock generator was squared up, because trap stopped with 'timestep too small' at ss_hot where ckl drove the comparator-clock NOR with a slow edge (ckl, cq0 and cklb all mid-edge when the step collapsed, failure notes). Gear costs about 40% more iterations. In run U a 600 ns cut of loop_mid at ss_hot took 34,905 iterations with trap after that change, about 1,090 a clock, where a 430 ns cut of the reset bench at ss_hot with gear took 33,034, about 1,570 a clock. Run V, `signoff sim` of loop_mid and reset at the four corners on the tree that squares ckl up, completed every record with trap.
-- ngspice lowers trtol to 1 in any circuit with XSPICE 'A' devices, so the trtol=20 of the first cut never took effect. The control variable xtrtol overrides it. xtrtol 7 stopped with 'timestep too small' after the reset release at tt, and xtrtol 3 moved x2 too far (table above). Neither is used.
+- Every whole-modulator bench runs trap at reltol 3e-3 with ngspice's own truncation tolerance.
+- The corner loops (loop_dc, loop_mid, reset) used gear until the ckl edge of the clock generator was squared up, because trap stopped with 'timestep too small' at ss_hot where ckl drove the comparator-clock NOR with a slow edge (ckl, cq0 and cklb all mid-edge when the step collapsed, failure notes). Gear costs about 40% more iterations. In run U a 600 ns cut of loop_mid at ss_hot took 34,905 iterations with trap after that change, about 1,090 a clock, where a 430 ns cut of the reset bench at ss_hot with gear took 33,034, about 1,570 a clock.
+- ngspice lowers trtol to 1 in any circuit with XSPICE 'A' devices, so the trtol=20 of the first cut never took effect. The control variable xtrtol overrides it. xtrtol 7 stopped with 'timestep too small' after the reset release at tt. xtrtol 3 is described in the next section. Neither is used.
 - Run S found no cheaper setting that completes whole records. Damped trapezoidal steps (xmu 0.45) and gear with xtrtol 2 cost 21 to 30% fewer iterations than gear at the corners, and both stopped with 'timestep too small' within 1 us at three of the four corners.
+
+## xtrtol 3 once more
+
+xtrtol 3 was the one setting that cut the iterations a clock by more than a third, and it stopped at tt 2.7 ns after a rising clock edge. Runs Y1 to Y5 looked for the cause on cuts of loop_dc with the 12-clock hold, on the tree of commit 8947f65, each `signoff sim` of a study deck that writes out every accepted time point of clkd, the selects and the integrator outputs. The failure notes give the mechanism. In short, the loose truncation control lets the steps grow to 0.3 to 0.5 ns in the quiet stretch before clkd, the whole clkd edge falls inside one step, and the co-simulated logic is stepped into a step that the analog side then rejects.
+
+| Run | Settings | Corner | Record | Points a clock, clocks 14 on | Step across the clkd edge | Iterations | Outcome |
+|---|---|---|---|---|---|---|---|
+| Y2 | trap, reltol 3e-3 | tt | 425 ns | 206 | 191 ps median, 220 ps at most | 23,059 | complete |
+| Y1 | as Y2, xtrtol 3 | tt | 1 us | 121 | 372 ps median, 479 ps at most | 34,546 to the stop | stopped at 462.1 ns, 'XSPICE time is behind vtime' at every clock after the release |
+| Y3 | as Y1, breakpoints every 40 ps from 1.6 to 3.6 ns after each rising edge | tt | 1 us | 286 | 16 ps | 64,245 | complete, no warning |
+| Y4 | as Y3 | ff_hot | 1 us | 286 | 8 ps | 62,666 | complete, no warning |
+| Y5 | as Y1, breakpoints every 0.2 ns from 1.6 to 3.8 ns | tt | 1 us | 164 | 95 ps median, 106 ps at most | 44,652 | complete, no warning |
+
+Run Y5 needs about 18% fewer iterations a nanosecond of record than run Y2. The saving rests on a grid of breakpoints placed around the clkd edge of each corner, which is a bench workaround rather than a mend of the cause, and it would still have to pass the accuracy rule (the per-clock charge residuals of both integrators and the end-state-corrected mean against reltol 1e-4 over the first 16 clocks after the release) and complete whole loop_dc records at the four corners. That was not done, and the setting is not used. The selects moved about 3 ns after the rising edge even in run Y1, more than 4.5 ns before p2, so the late clock event never made the DAC late.
+
+## Block benches
+
+Each block bench now sets the tolerance that its own figures need. Every setting was checked once against reltol 1e-4 on the same deck, and the deck gives the difference in a comment. The CPU seconds are user time of one `signoff sim` run on a lightly loaded machine (runs B1 and B2 for the OTA, settle, noise and tgate benches, runs K1, K2, K7 and K8 for the comparator).
+
+| Bench | Steps and tolerance | Against reltol 1e-4 | CPU s a run, before | After | CI runs |
+|---|---|---|---|---|---|
+| ota1 | gear, reltol 3e-3 (was gear, 1e-4) | gain within 0.06 dB, p1 margin within 0.03 deg, offset within 2.3 uV | 77 to 86 | 26 to 32 | 18 |
+| ota2 | gear, reltol 3e-4 | lowest gain within 0.37 dB, margins within 0.01 deg | 37 to 49 | 27 to 30 | 8 |
+| settle | trap, reltol 3e-3, from rest with uic (was trap, 1e-3, 0.1 ns step) | errors within 0.02% | 117 to 139 | 52 to 65 | 4 |
+| noise | reltol 1e-3 | every figure the same to 10 digits | 5 to 7 | 5 to 6 | 4 |
+| tgate | reltol 1e-3 | every figure the same | 1 to 1.5 | 1 to 1.5 | 4 |
+| comparator | decisions at gear, reltol 3e-3, the delay run at 3e-4 (was 1e-3 and 1e-4) | same sweep and outer decisions; the middle trip point within one 0.35 mV step; delays within 1.6 ps | 61 to 72 | 59 to 72 | 14 |
+
+The old comparator bench measured 61 to 72 s a run here, where the CI tables below give 40 minutes for its 14 runs. Those tables sum the wall time of run folders under heavier load on an earlier machine, so the two do not compare one to one.
 
 ## Record lengths
 
-| Bench | Clocks | Steps | Expected time | minutes |
+| Bench | Clocks | Steps | Time a run in run G | minutes |
 |---|---|---|---|---|
-| loop_sine | 280 (24 dropped, 256 kept) | trap | about 70 minutes | 110 |
-| loop_dc | 280 (24 dropped, 256 averaged) | trap | about 75 minutes a corner in run L, with 8 to 12 other runs beside it | 40, so it times out and its rows stay open |
-| loop_mid | 88 (24 dropped, 64 averaged) | trap | 24 minutes a corner in run V, with 6 to 9 other runs beside it | 40 |
-| reset | two runs of 21 clocks, rst_n held for 12 clocks after the supply ramp | trap | 11 to 12 minutes a corner in run V | 20 |
-| power | 40 wide and 28 narrow | trap | about 17 minutes | default |
+| loop_sine | 280 after the 100 ns ramp (24 dropped, 12 of them in reset, and 256 kept) | trap | 29.7 minutes | 90 |
+| loop_dc | 280 after the ramp (the mean over clocks 24 to 279) | trap | 29.5 to 31.1 minutes a corner | 90 |
+| loop_mid | 88 after the ramp (the mean over clocks 24 to 87) | trap | 9.5 to 10.3 minutes a corner | 40 |
+| reset | two runs of 21 clocks after the ramp, released 12.4 and 12.75 clocks after it | trap | 4.4 to 4.5 minutes a corner | 20 |
+| power | 40 wide and 28 narrow | trap | 8.4 minutes | default |
 
-The budget of 6 s a clock is not reached. The best figures are 14.6 s a clock with trap and 18.7 s with gear. The attempts are recorded above: fewer devices (load time an iteration down by about 30%), xtrtol 7 (stopped), xtrtol 3 (x2 off by 6.8 mV), and in run S damped trapezoidal steps and gear with xtrtol 2 (both stopped on longer records). The 544-clock record is a make target and was not run.
+## The run-time budget
+
+A whole-modulator clock costs about 1,070 Newton iterations of the 933 MOS devices. In run G the four loop_dc runs took 29.5 to 31.1 minutes each for 287 clock periods (the ramp included), 6.2 to 6.5 s a clock, with seven other runs beside them on this session's 8-core machine. The same iterations took 13 to 16 s a clock on the machines of the earlier runs, because an iteration cost 10 to 14 ms there and about 5 to 6 ms here. So the seconds a clock follow the machine, and the iterations a clock are what the circuit and the simulator set. Held as an iteration count (6 s at 10 ms an iteration, about 600 a clock), the budget is out of reach after the attempts recorded on this page (fewer devices, xtrtol 7, xtrtol 3 twice, damped trapezoidal steps, gear with xtrtol 2, KLU, weaker phase drivers and slower bridge edges), and the best figure is 6.2 s a clock in run G. The 544-clock record is a make target and was not run.
 
 ## CI
 
-Run F, `.ci/run` in a clean clone of commit 407a707 on this 8-core machine with an empty HOME, took 81 minutes of wall time and 497 CPU-minutes (user time of the whole run) and ended SIGNOFF OPEN. For its first 32 minutes two to four loop_dc runs of run L shared the machine with it, so its block benches read longer than in run E. The minutes of each bench are summed from the start and end times of its run folders. Run E, on commit 766762c, is beside it.
+Run G is `.ci/run` in a clean clone of commit 9e85c5a on this session's 8-core machine (`nproc` 8), with an empty HOME and nothing else running. It took 34.4 minutes of wall time and 251 CPU-minutes (user time of the whole run) and ended SIGNOFF OPEN with every failure on the open list. The start and end minutes are counted from the start of .ci/run, and the minutes of each bench are summed from the start and end times of its run folders. With at most eight runs on eight cores they equal its CPU-minutes to within a few percent.
+
+| Bench | Runs | Minutes summed | Start | End |
+|---|---|---|---|---|
+| loop_dc | 4 | 120.6 | 0.3 | 31.5 |
+| loop_sine | 1 | 29.7 | 0.3 | 30.0 |
+| loop_mid | 4 | 39.4 | 13.0 | 32.5 |
+| reset | 4 | 17.8 | 25.8 | 34.4 |
+| power | 1 | 8.4 | 4.5 | 12.9 |
+| comparator | 14 | 17.7 | 7.1 | 26.2 |
+| ota1 | 18 | 9.3 | 1.5 | 7.4 |
+| settle | 4 | 4.3 | 0.4 | 2.6 |
+| ota2 | 8 | 4.1 | 3.2 | 4.8 |
+| noise, tgate, dwa_sim and the planted fault | 14 | under 1 | 0.3 | 34.4 |
+| sum | | about 252 | | |
+
+The block benches (ota1, ota2, comparator, settle, noise and tgate) sum about 36 CPU-minutes, against about 190 in run F. The whole-modulator runs take the rest. loop_dc and loop_sine start at minute 0, because the locked rows list them first. The other benches take the remaining three cores in the order of the rows, so loop_mid at ff_hot and the reset bench, which start last, end 1 to 3 minutes after loop_dc.
+
+A 2-core machine could not hold this CI. Its 251 CPU-minutes would need about 126 minutes on two cores, past CI's 120, and more again once the drawn core and the model bring their own benches.
+
+Run F, the clean-clone run of commit 407a707 on an earlier machine, is kept below for comparison. It took 81 minutes of wall time and 497 CPU-minutes, with loop_dc stopped at its old 40-minute limit. For its first 32 minutes two to four loop_dc runs of run L shared the machine with it. Run E, on commit 766762c, is beside it.
 
 | Bench | Runs | Minutes summed, run F | Minutes summed, run E |
 |---|---|---|---|
@@ -138,4 +189,21 @@ Run F, `.ci/run` in a clean clone of commit 407a707 on this 8-core machine with 
 | noise, tgate, dwa_sim | 9 | about 2 | about 1 |
 | sum | | about 560 | about 550 |
 
-The sum is still more than twice the 200 CPU-minutes that a 2-core machine could hold within CI's two hours, so this CI fits only on the 8-core machine. The whole-modulator benches make up about 350 of the 560 minutes, and the 160 minutes of loop_dc buy no figure.
+## Runs of this stage
+
+| Run | What was run |
+|---|---|
+| G | `.ci/run` in a clean clone of commit 9e85c5a, empty HOME |
+| Y1 to Y5 | study decks of loop_dc with xtrtol 3, with and without breakpoints, through `signoff sim` on commit 8947f65 |
+| B1 | `signoff sim` of ota1, ota2, settle, noise and tgate at single corners on commit 8947f65 (the benches before this stage) |
+| B2 | the same benches on commits 159d054 and 70149d5 (the lighter settings) |
+| B3 | copies of those benches with one setting changed each, through study configurations |
+| A1 | `signoff sim signoff/sdm.toml ota2` at the four corners in both modes with the adder's own x2 branch as the load |
+| K1, K2 | `signoff sim` of the old comparator bench at tt with its ten samples, and at the other three corners, on commit 8947f65 |
+| K3 | the old comparator deck in plain ngspice at tt with `rusage` after each analysis, and option trials on single decisions |
+| K4 | the comparator's delay run alone at four corners and four tolerances |
+| K5, K6 | the first and the final new comparator deck against the same deck at reltol 1e-4, at four corners and mismatch sample 4 |
+| K7, K8 | `signoff sim` of the final comparator bench at the four corners, and at tt with its ten samples, on commit b45f929 |
+| S1 to S9 | cuts of the whole-modulator decks for the defined start and the common-mode settling (failure notes name each) |
+| R1 | `signoff sim signoff/sdm.toml reset` at the four corners on commit e191c02 |
+| P1, P2 | `signoff sim signoff/sdm.toml power --corner tt` on commits 3951b9c (stopped) and eab3870 |
