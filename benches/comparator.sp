@@ -124,13 +124,12 @@ let delay_ns = 1e9
 * sum node are read 0.1 ns before the edge.
 * Every operating point skips the plain Newton attempt, which always fails
 * here and costs 100 iterations before gmin stepping.
-* Gear at reltol 3e-3 took the same sweep and outer decisions as reltol 1e-4
-* at the four corners and in tt mismatch sample 4 (run K6), so the scale came
-* out the same. One middle probe went the other way at ff_hot and one at
-* ss_hot. Each lay on the trip point itself, where the two tolerances shared
-* it as a bracket end, so both offsets were within half a step (0.18 mV) of
-* the trip and one step apart.
-option method=gear reltol=3e-3 noopiter
+* Gear at reltol 1e-3 took the same 25 decisions as reltol 1e-4 at the four
+* corners (runs K6 and K9). Reltol 3e-3 saved a quarter of the time but
+* stopped with 'timestep too small' at xclkgen.ckb 2.3 ns after the edge with
+* ff devices at 1.26 V, -20 C and worst-case passives (run Q1), and moved one
+* middle probe at ff_hot and one at ss_hot.
+option method=gear reltol=1e-3 noopiter
 while j < nd
   if j lt nsweep
     let u = -1.1 + 2.2*j/(nsweep - 1)

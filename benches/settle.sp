@@ -6,10 +6,10 @@ First integrator settling after a half-scale input step, wide mode
 * input, then cycle A (input -0.357 V, code 7) takes x1 to about -0.27 V, cycle B
 * (+0.5 V, code 7) steps it to about +0.27 V and cycle C (-0.5 V, code 8) back.
 * The low phases of B and C are stretched to 60 ns to find the final values.
-* Every source ramps up from zero over the first 10 ns and the run starts with
-* every node at zero (uic), as at power-up. An operating point at time zero had
-* the selects, the input and the bias current on an unpowered circuit, and at
-* ss_cold only ngspice's transient fallback found one.
+* Every source ramps up from zero over the first 10 ns, so the operating point
+* at time zero is the unpowered circuit at rest. With the selects, the input
+* and the bias current at their levels from the start, only ngspice's transient
+* fallback found an operating point at ss_cold.
 vdd vdd 0 pwl(0 0 10n {vdd})
 vrefsrc vrefsrc 0 pwl(0 0 10n {vref})
 rref vrefsrc vref 10
@@ -63,12 +63,15 @@ xflash vdd 0 vref sump sumn clkq mid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d
 
 .save v(x1p) v(x1n) v(p2) v(clk)
 
-* Against reltol 1e-4 runs at tt and ss_hot, trapezoidal steps at reltol 3e-3
-* moved the settling errors by at most 0.02%.
-.option bypass=1 method=trap reltol=3e-3
+* Against reltol 1e-4 runs at tt and ss_hot, trapezoidal steps at reltol 1e-3
+* and 0.1 ns moved the settling errors by at most 0.001%. Reltol 3e-3 with 0.5 ns
+* steps took half the time but stopped with 'timestep too small' with ff
+* devices at 1.26 V, -20 C and worst-case passives, and with uic also at tt
+* (run Q1).
+.option bypass=1 method=trap reltol=1e-3
 
 .control
-tran 0.5n 548.2500n 0 0.5n uic
+tran 0.1n 548.2500n
 let x1 = v(x1p) - v(x1n)
 let half = v(p2)[0]*0 + 0.5*vecmax(v(p2))
 

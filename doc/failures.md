@@ -273,3 +273,7 @@ Bringing vcmo within 10 mV by the release at the slow corners would need that po
 ## Power deck stopped in the clock generator's delay chain
 
 Run P1, `signoff sim signoff/sdm.toml power --corner tt` on commit 3951b9c, stopped with 'timestep too small' at 149.9 ns, 3.0 ns after the third rising clock edge after the ramp, with the input ramped and the bias current ramped. A record of every node up to the stop shows e1, e2 and e3 of the clock generator's delay chain all switching inside the last 0.13 ns step, the same kind of stop as the slow ckl edge above. Run S6 took 200 ns cuts of the deck's wide run at tt. With either ramp alone the cut ran to the end in about 8,400 iterations, and with both it stopped at the same 149.9 ns. The power deck runs at tt only, where the operating point converges with the input at its level, so it keeps its fixed input. Run P2, the same command on the commit that restores it, read 2.955 mW wide and 0.943 mW narrow, as in run N. Run S7, a 425 ns cut of loop_sine at tt, and run S8, a 425 ns cut of loop_mid at ss_hot, both with the ramped input, ran to the end in 23,382 and 22,606 iterations. Which start trips this stop looks like chance, and the other whole-modulator decks may meet it on records longer than the ones run here.
+
+## Lighter settle and comparator benches stopped at a crossing
+
+The corner crossings, rerun on the lighter block benches, stopped twice with ff devices at 1.26 V, -20 C and worst-case passives (ff_wcs_cold). The settle bench at trapezoidal steps, reltol 3e-3, 0.5 ns steps and uic stopped with 'timestep too small' at 147 ns, at node s8. The comparator bench stopped at 11.08 ns, 2.3 ns after the edge, at xclkgen.ckb, first in an outer bisection at gear and reltol 3e-3, and with the middle bisection at 1e-3 in the delay run. Run Q1 is `signoff sim` of variants of both decks from a study configuration with the crossing corners, tt and ss_hot. For the comparator, a smaller step cap or trapezoidal steps in the delay run did not help, and all 25 decisions at reltol 1e-3 ran at every crossing. For the settle bench, reltol 1e-3 or gear with 0.5 ns steps stopped at the same crossing, 0.2 ns steps with uic stopped at tt at 83 ns, and 0.2 ns steps without uic ran at the five corners tried. Both benches went back to their earlier settings, gear at 1e-3 for the comparator's decisions (the delay run keeps 3e-4) and trapezoidal steps at 1e-3 with 0.1 ns steps for the settle bench, without uic because every source now ramps from zero. The comparator then takes about 88 s a run and the settle bench about 140 s, against 62 and 60 s at the looser settings, and the settle bench reads within 0.001% of reltol 1e-4 at tt and ss_hot. Where these stops come from was not looked into beyond the nodes named. They fall at the clock generator's input buffer and at a select input, which suggests the same kind of fast edge inside a long step as the ckl and delay-chain stops above.
