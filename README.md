@@ -55,7 +55,7 @@ rst_n must be held low for 12 clocks after the supplies reach their level. The b
 
 Narrow mode keeps 2.5 of the bias bank's ten units on, where three units drew 1.08 mW (run C). The OTAs then run on a quarter of their wide-mode current, and ota2's boosters became too slow for its main loop at the slow corners, so their compensation capacitors were made smaller (the failure notes give the attempt). ota2's lowest phase margin is 67.0 deg (ff_hot, narrow mode). The ota2 bench now loads x2 with the adder's own branch, which resets on p1r as in the modulator, and its lowest gain reads 55.7 dB from the states at the end of p2 at ss_cold in narrow mode, where the p1 states give 66.6 dB.
 
-CROSSINGS
+The block benches were also run at five corner crossings outside CI (doc/crossings.md). In run H, on the benches of this stage, every row holds there. The lighter settle and comparator settings first stopped with 'timestep too small' with ff devices on 1.26 V at -20 C and worst-case passives, so both benches went back to reltol 1e-3 for those runs. An earlier pass found ota1_gain missed with ff devices on the 1.14 V supply, because the ota1 bench started its common-mode loop too far from its settled level, and both OTA benches now start it from the bias.
 
 Every open item is listed in signoff/pending with its reason, and doc/runtime.md gives the run times. Run G took 34 minutes of wall time and 251 CPU-minutes, which a 2-core machine could not hold within CI's two hours.
 

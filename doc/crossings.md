@@ -28,7 +28,34 @@ signoff sim sweeps/crossings.toml tgate ota1 ota2 comparator settle noise -j 2 -
 
 on the tree of commit 8d408e4, started at 09:59 UTC on 21 December 2026. It used two ngspice runs at a time, one thread each, beside about eight runs of other work on the same 8-core machine, and took 76 minutes of wall time. Its table is build/crossings/spec/table.md. make ends with an error, because signoff sim exits non-zero when a row is missed.
 
-## Figures
+## Run H, on the benches of the corner work
+
+The block benches changed after run X: each now runs at its own tolerance, the ota benches load their outputs with the adder's own branches, the settle bench starts from rest, and the comparator bench bisects its outer thresholds. Run H is
+
+```
+signoff sim sweeps/crossings.toml tgate ota1 ota2 comparator settle noise -j 5 --samples 0 --out build/crossings2
+```
+
+on the benches of commit dabe36f, with at most eight runs on the 8-core machine. It took 6 minutes of wall time and 29 CPU-minutes, and every row is met at every crossing. Two stops of the lighter settings came first, with ff devices at 1.26 V, -20 C and worst-case passives (ff_wcs_cold). The settle bench stopped at 147 ns and the comparator bench 2.3 ns after a clock edge, both with 'timestep too small', and both benches went back to reltol 1e-3 for the runs that stopped (failure notes). Wide mode comes first in each cell, then narrow mode, and the phase margins are those of the p1 and the p2 network.
+
+| Figure | Limit | ss_cold_typ | ff_low | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|
+| tgate ron_max_ohm, input path | <= 500 ohm | 377.5 | 147.7 | 280.1 | 118.9 | 121.5 |
+| ota1 gain_db | >= 50 dB | 60.0, 63.7 | 57.4, 60.1 | 56.8, 59.6 | 61.8, 64.3 | 60.3, 61.5 |
+| ota1 pm_deg, wide | >= 60 deg | 75.8, 84.9 | 75.0, 81.9 | 76.0, 83.6 | 74.2, 82.2 | 75.5, 83.2 |
+| ota1 pm_deg, narrow | >= 60 deg | 73.5, 80.8 | 73.6, 80.3 | 74.2, 81.1 | 72.3, 79.9 | 74.1, 81.2 |
+| ota2 gain_db | >= 50 dB | 62.4, 66.5 | 56.7, 59.0 | 57.6, 61.6 | 63.9, 65.5 | 59.7, 61.3 |
+| ota2 pm_deg, wide | >= 60 deg | 73.9, 86.6 | 70.6, 79.9 | 72.9, 82.9 | 71.1, 80.8 | 72.8, 81.4 |
+| ota2 pm_deg, narrow | >= 60 deg | 69.5, 79.3 | 67.5, 77.9 | 69.1, 78.8 | 67.1, 77.9 | 69.3, 79.1 |
+| threshold_scale, read to 0.82% | 0.9 to 1.1 | 0.999 | 1.023 | 0.990 | 1.015 | 0.990 |
+| wrong_codes | no row | 0 | 0 | 0 | 0 | 0 |
+| comparator delay_ns | 1 ns (design goal) | 0.916 | 0.489 | 0.805 | 0.483 | 0.423 |
+| settle error_pct, rising and falling | <= 1% | 0.061, 0.040 | 0.127, 0.079 | 0.160, 0.139 | 0.109, 0.038 | 0.235, 0.162 |
+| noise_uvrms | <= 50 uV | 24.2 | 29.8 | 30.8 | 22.8 | 28.1 |
+
+The locked corners of the same benches, in CI run G of the README, read at worst 377 ohm, 57.7 dB and 73.2 deg for ota1, 55.7 dB and 67.0 deg for ota2, a threshold scale of 0.941 to 1.039, 0.95 ns, 0.33% and 29.6 uV. ss_bcs_hot still gives the highest noise, 30.8 uV, and ota1's lowest gain, 56.8 dB. ss devices with best-case passives at -20 C were not run in this pass either.
+
+## Figures of run X
 
 All figures are on the transistor schematic, from run X. Wide mode is narrow = 0. The locked-corner column gives the worst figure over tt, ss_cold, ss_hot and ff_hot from the Results section of the project overview (runs C and D, whose circuits are the ones run here).
 
