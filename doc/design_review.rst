@@ -239,9 +239,9 @@ for it, and R27 to R38 from the review of the corner work.
        reltol 1e-4, and loaded the machine that loop_dc runs on.
      - serious
      - Each block bench sets the tolerance that its figures need (ota1 gear
-       at 3e-3, ota2 gear at 3e-4, settle trapezoidal at 3e-3 from a defined
-       start, noise and tgate at 1e-3, the comparator's decisions at 3e-3 and
-       its delay run at 3e-4), each checked once against reltol 1e-4 with the
+       at 3e-3, ota2 gear at 3e-4, settle trapezoidal at 1e-3 from rest, noise
+       and tgate at 1e-3, the comparator's decisions at 1e-3 and its delay
+       run at 3e-4), each checked once against reltol 1e-4 with the
        difference written in the deck.
      - doc/runtime.md, CI table bench by bench
    * - R29
@@ -258,7 +258,9 @@ for it, and R27 to R38 from the review of the corner work.
      - minor
      - The outer thresholds are bisected inside their sweep brackets, so
        threshold_scale is the mean spacing of thresholds 0 and 14 read to
-       within 0.82%, at the same CPU a run as before.
+       within 0.82%. A run costs about a third more CPU than before (88
+       against 66 s at tt), because the looser setting that held the cost
+       stopped at a crossing.
      - own row threshold_scale at every corner
    * - R31
      - A 256-clock record cannot tell 63.7 from 72.5 dB, because the ideal

@@ -124,16 +124,16 @@ Run Y5 needs about 18% fewer iterations a nanosecond of record than run Y2. The 
 
 ## Block benches
 
-Each block bench now sets the tolerance that its own figures need. Every setting was checked once against reltol 1e-4 on the same deck, and the deck gives the difference in a comment. The CPU seconds are user time of one `signoff sim` run on a lightly loaded machine (runs B1 and B2 for the OTA, settle, noise and tgate benches, runs K1, K2, K7 and K8 for the comparator).
+Each block bench now sets the tolerance that its own figures need. Every setting was checked once against reltol 1e-4 on the same deck, and the deck gives the difference in a comment. The CPU seconds are user time of one `signoff sim` run on a lightly loaded machine (runs B1 and B2 for the OTA, noise and tgate benches, runs K1, K2 and Q1 for the comparator and the settle bench). The settle and comparator benches first ran at looser settings, 52 to 65 s and about 62 s a run, and went back to reltol 1e-3 after stops at the ff_wcs_cold crossing (failure notes).
 
 | Bench | Steps and tolerance | Against reltol 1e-4 | CPU s a run, before | After | CI runs |
 |---|---|---|---|---|---|
 | ota1 | gear, reltol 3e-3 (was gear, 1e-4) | gain within 0.06 dB, p1 margin within 0.03 deg, offset within 2.3 uV | 77 to 86 | 26 to 32 | 18 |
 | ota2 | gear, reltol 3e-4 | lowest gain within 0.37 dB, margins within 0.01 deg | 37 to 49 | 27 to 30 | 8 |
-| settle | trap, reltol 3e-3, from rest with uic (was trap, 1e-3, 0.1 ns step) | errors within 0.02% | 117 to 139 | 52 to 65 | 4 |
+| settle | trap, reltol 1e-3, 0.1 ns steps, from rest (as before); reltol 3e-3 with 0.5 ns steps stopped at a crossing | errors within 0.001% | 117 to 139 | about 140 with seven other runs beside it | 4 |
 | noise | reltol 1e-3 | every figure the same to 10 digits | 5 to 7 | 5 to 6 | 4 |
 | tgate | reltol 1e-3 | every figure the same | 1 to 1.5 | 1 to 1.5 | 4 |
-| comparator | decisions at gear, reltol 3e-3, the delay run at 3e-4 (was 1e-3 and 1e-4) | same sweep and outer decisions; the middle trip point within one 0.35 mV step; delays within 1.6 ps | 61 to 72 | 59 to 72 | 14 |
+| comparator | 25 decisions at gear, reltol 1e-3, the delay run at 3e-4 (was 14 decisions at 3e-3, 6 at 1e-3 and the delay run at 1e-4) | the same 25 decisions; delays within 1.6 ps | 61 to 72 | about 88 with four other runs beside it | 14 |
 
 The old comparator bench measured 61 to 72 s a run here, where the CI tables below give 40 minutes for its 14 runs. Those tables sum the wall time of run folders under heavier load on an earlier machine, so the two do not compare one to one.
 
@@ -203,7 +203,10 @@ Run F, the clean-clone run of commit 407a707 on an earlier machine, is kept belo
 | K3 | the old comparator deck in plain ngspice at tt with `rusage` after each analysis, and option trials on single decisions |
 | K4 | the comparator's delay run alone at four corners and four tolerances |
 | K5, K6 | the first and the final new comparator deck against the same deck at reltol 1e-4, at four corners and mismatch sample 4 |
-| K7, K8 | `signoff sim` of the final comparator bench at the four corners, and at tt with its ten samples, on commit b45f929 |
+| K7, K8 | `signoff sim` of the comparator bench of commit b45f929 (decisions at reltol 3e-3) at the four corners, and at tt with its ten samples |
+| K9 | `signoff sim signoff/sdm.toml comparator` at the four corners with the decisions at reltol 1e-3, compared decision by decision with the reltol 1e-4 runs of K6 |
+| Q1 | `signoff sim` of variants of the settle and comparator decks from a study configuration with the crossing corners, tt and ss_hot, and the settle bench against itself at reltol 1e-4 at tt and ss_hot |
+| H | `signoff sim sweeps/crossings.toml` of the six block benches at the five crossings on the benches of commit dabe36f |
 | S1 to S9 | cuts of the whole-modulator decks for the defined start and the common-mode settling (failure notes name each) |
 | R1 | `signoff sim signoff/sdm.toml reset` at the four corners on commit e191c02 |
 | P1, P2 | `signoff sim signoff/sdm.toml power --corner tt` on commits 3951b9c (stopped) and eab3870 |
