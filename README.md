@@ -20,36 +20,36 @@ The input is sampled on the DAC's own units. In p1 the bottom plates of units 0 
 
 ## Results
 
-Every figure is on the transistor schematic, nothing is drawn or extracted yet, and the real-number model is not built yet. Run G is `.ci/run` in a clean clone of commit 9e85c5a on an 8-core machine with an empty HOME. It ended SIGNOFF OPEN with 17 of 23 spec items met and every failure on the open list (the model rows, model_agreement and the DWA flow rows), and the planted fault was caught. doc/runtime.md lists the other runs of this stage. Runs C, D and F are the clean-clone and single-bench runs of earlier stages (commits 1f720bb, 85870e6 and 407a707), named where a figure is compared with them.
+Every figure is on the transistor schematic, nothing is drawn or extracted yet, and the real-number model is not built yet. Run J is `.ci/run` in a clean clone of commit dabe36f on an 8-core machine with an empty HOME. It ended SIGNOFF OPEN with 17 of 23 spec items met and every failure on the open list (the model rows, model_agreement and the DWA flow rows), and the planted fault was caught. doc/runtime.md lists the other runs of this stage. Runs C, D and F are the clean-clone and single-bench runs of earlier stages (commits 1f720bb, 85870e6 and 407a707), named where a figure is compared with them.
 
 The design targets are the margins that the schematic should keep before the first integrator is drawn. They are not rows.
 
 | Figure | Limit | Target | Result | Worst corner | Margin to limit | Run |
 |---|---|---|---|---|---|---|
-| SNDR, -3 dBFS sine, wide mode, tt | >= 60 dB | | 70.5 dB (x1 and x2 peaks 0.119 V and 0.103 V) | tt only | 10.5 dB | G |
-| Mean output error at half-scale DC over 256 clocks | <= 0.02 FS | | 0.00056 FS | ss_hot, ff_hot | 0.019 FS | G |
-| Integrator output common mode against vcmo | <= 25 mV | | 13.2 mV | ff_hot | 11.8 mV | G |
-| Mean output error at 3/7 V DC over 64 clocks (own row dc_midlevel) | <= 0.02 FS | | 0.0000 FS | every corner | 0.02 FS | G |
-| Power, wide mode, tt | <= 4 mW | 3.2 mW | 2.96 mW | tt only | 1.04 mW | G |
-| Power, narrow mode, tt | <= 1.2 mW | 0.96 mW | 0.94 mW | tt only | 0.26 mW | G |
-| First integrator settling error at 7 ns, half-scale step | <= 1% | 0.7% | 0.33% | ss_hot | 0.67 | G |
-| In-band noise, narrow mode, input referred (estimate) | <= 50 uV | 40 uV | 29.6 uV | ff_hot | 20.4 uV | G |
-| ota1 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 57.7 dB | ss_hot, wide | 7.7 dB | G |
-| ota2 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 55.7 dB | ss_cold, narrow | 5.7 dB | G |
-| ota1 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 73.2 deg | tt and ff_hot, narrow | 13.2 deg | G |
-| ota2 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 67.0 deg | ff_hot, narrow | 7.0 deg | G |
-| Input path, fourteen unit switches in parallel, over the rail | <= 500 ohm | | 377 ohm | ss_cold | 123 ohm | G |
-| Flash threshold scale (read to within 0.82%), no wrong codes | 0.9 to 1.1 | | 0.941 to 1.039 | ss_hot | 0.041 | G |
-| Comparator decision on a quarter level | 1 ns (goal) | | 0.95 ns | ss_cold | 0.05 ns | G |
-| Largest x1 or x2 after rst_n is released late in p1 or mid p2, 12 clocks after power-up (own row) | <= 0.4 V | | 0.28 V (settled states at the clock edges 0.26 V) | ss_hot | 0.12 V | G |
-| DWA bench failures, reset unknowns | 0, 0 | | 0, 0 | RTL | | G |
-| ota1 input offset, 10 samples at tt | stretch | | 0.81 mV sigma | tt | | G |
-| Comparator offset at the sum node, 10 samples at tt | stretch | 6.0 mV (a quarter level) | 7.2 mV sigma | tt | over the budget | G |
+| SNDR, -3 dBFS sine, wide mode, tt | >= 60 dB | | 70.5 dB (x1 and x2 peaks 0.119 V and 0.103 V) | tt only | 10.5 dB | J |
+| Mean output error at half-scale DC over 256 clocks | <= 0.02 FS | | 0.00056 FS | ss_hot, ff_hot | 0.019 FS | J |
+| Integrator output common mode against vcmo | <= 25 mV | | 13.2 mV | ff_hot | 11.8 mV | J |
+| Mean output error at 3/7 V DC over 64 clocks (own row dc_midlevel) | <= 0.02 FS | | 0.0000 FS | every corner | 0.02 FS | J |
+| Power, wide mode, tt | <= 4 mW | 3.2 mW | 2.96 mW | tt only | 1.04 mW | J |
+| Power, narrow mode, tt | <= 1.2 mW | 0.96 mW | 0.94 mW | tt only | 0.26 mW | J |
+| First integrator settling error at 7 ns, half-scale step | <= 1% | 0.7% | 0.32% | ss_hot | 0.68 | J |
+| In-band noise, narrow mode, input referred (estimate) | <= 50 uV | 40 uV | 29.6 uV | ff_hot | 20.4 uV | J |
+| ota1 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 57.7 dB | ss_hot, wide | 7.7 dB | J |
+| ota2 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 55.7 dB | ss_cold, narrow | 5.7 dB | J |
+| ota1 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 73.2 deg | tt and ff_hot, narrow | 13.2 deg | J |
+| ota2 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 67.0 deg | ff_hot, narrow | 7.0 deg | J |
+| Input path, fourteen unit switches in parallel, over the rail | <= 500 ohm | | 377 ohm | ss_cold | 123 ohm | J |
+| Flash threshold scale (read to within 0.82%), no wrong codes | 0.9 to 1.1 | | 0.941 to 1.039 | ss_hot | 0.041 | J |
+| Comparator decision on a quarter level | 1 ns (goal) | | 0.95 ns | ss_cold | 0.05 ns | J |
+| Largest x1 or x2 after rst_n is released late in p1 or mid p2, 12 clocks after power-up (own row) | <= 0.4 V | | 0.28 V (settled states at the clock edges 0.26 V) | ss_hot | 0.12 V | J |
+| DWA bench failures, reset unknowns | 0, 0 | | 0, 0 | RTL | | J |
+| ota1 input offset, 10 samples at tt | stretch | | 0.81 mV sigma | tt | | J |
+| Comparator offset at the sum node, 10 samples at tt | stretch | 6.0 mV (a quarter level) | 7.2 mV sigma | tt | over the budget | J |
 | Wide-mode peak SNDR, narrow-mode dynamic range | >= 62 dB, >= 76 dB | | not measured | | model, not built | |
 
-A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV, and the comparator sigma of 7.2 mV is over it. The ten samples of run G trip between -12.5 and +8.4 mV, and six of them lie within 6.5 mV. The preamplifier has a gain of only about 1.0, so it does not reduce the latch offset. In an earlier draw, a sample at 18.4 mV split into about 10 mV from the latch and 8.5 mV from the input pairs (failure notes). Mismatch sample 4 also puts comparators 0 and 1, and 13 and 14, out of order, which the bench counts as two wrong codes of that sample, and the ten samples read threshold scales of 0.941 to 1.072. The offset row judges only the middle comparator, so the outer comparators' spread has no sigma yet. The threshold scale is the mean spacing of the two outer thresholds, each bisected to a bracket of about 0.11 levels, which leaves the figure within 0.82% of the true scale. The ota1 offset is the sigma of the ten signed offsets.
+A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV, and the comparator sigma of 7.2 mV is over it. The ten samples of run J trip between -12.5 and +8.4 mV, and six of them lie within 6.5 mV. The preamplifier has a gain of only about 1.0, so it does not reduce the latch offset. In an earlier draw, a sample at 18.4 mV split into about 10 mV from the latch and 8.5 mV from the input pairs (failure notes). Mismatch sample 4 also puts comparators 0 and 1, and 13 and 14, out of order, which the bench counts as two wrong codes of that sample, and the ten samples read threshold scales of 0.941 to 1.064. The offset row judges only the middle comparator, so the outer comparators' spread has no sigma yet. The threshold scale is the mean spacing of the two outer thresholds, each bisected to a bracket of about 0.11 levels, which leaves the figure within 0.82% of the true scale. The ota1 offset is the sigma of the ten signed offsets.
 
-The -3 dBFS sine read 70.5 dB in run G, 63.7 dB in run F and 72.5 dB in run D, and these are one result. A 256-clock record leaves about four noise bins in band, mostly at the band edge. On the exact stimulus of loop_sine (280 clocks, the tone in bin 3, 24 clocks dropped, Hann window) the ideal loop reads 61.3 to 79.5 dB, with a median of 68.8 dB and a tenth percentile of 65.0 dB, over 200 draws of a 1% offset and small start states (equation runs of the design review, R31). A swing of 9 dB between two commits is therefore no finding, and a real loss of a few dB can hide in it too. The sine row shows that the whole circuit converts on transistors. The SNDR itself rests on the model, which will run the same input from the same state beside the transistor record, code for code. If the row ever misses on scatter alone, the answer is a longer record (`make loop-long`, 544 clocks, not run yet) or a steadier estimator, never a lower limit.
+The -3 dBFS sine read 70.5 dB in run J, 63.7 dB in run F and 72.5 dB in run D, and these are one result. A 256-clock record leaves about four noise bins in band, mostly at the band edge. On the exact stimulus of loop_sine (280 clocks, the tone in bin 3, 24 clocks dropped, Hann window) the ideal loop reads 61.3 to 79.5 dB, with a median of 68.8 dB and a tenth percentile of 65.0 dB, over 200 draws of a 1% offset and small start states (equation runs of the design review, R31). A swing of 9 dB between two commits is therefore no finding, and a real loss of a few dB can hide in it too. The sine row shows that the whole circuit converts on transistors. The SNDR itself rests on the model, which will run the same input from the same state beside the transistor record, code for code. If the row ever misses on scatter alone, the answer is a longer record (`make loop-long`, 544 clocks, not run yet) or a steadier estimator, never a lower limit.
 
 rst_n must be held low for 12 clocks after the supplies reach their level. The bias lines take about six clocks after the supply ramp, and the common-mode loops must pull the integrator outputs down from the rail before the first code is taken. A release after only four clocks swung x1 to 0.53 V at ss_cold, and the failure notes give the six attempts that led to the hold and to the stronger output short of the first integrator. The common mode itself settles later. vcmo and both integrators' output common modes come within 10 mV of their final levels 18 clocks after the supply ramp at tt and 24 clocks at ss_hot, because the bias divider charges its decoupling with a time constant of about 100 ns, and the datasheet gives the figures. Faster settling would need that divider at about twice its current, more than the narrow-mode target leaves.
 
@@ -57,7 +57,7 @@ Narrow mode keeps 2.5 of the bias bank's ten units on, where three units drew 1.
 
 The block benches were also run at five corner crossings outside CI (doc/crossings.md). In run H, on the benches of this stage, every row holds there. The lighter settle and comparator settings first stopped with 'timestep too small' with ff devices on 1.26 V at -20 C and worst-case passives, so both benches went back to reltol 1e-3 for those runs. An earlier pass found ota1_gain missed with ff devices on the 1.14 V supply, because the ota1 bench started its common-mode loop too far from its settled level, and both OTA benches now start it from the bias.
 
-Every open item is listed in signoff/pending with its reason, and doc/runtime.md gives the run times. Run G took 34 minutes of wall time and 251 CPU-minutes, which a 2-core machine could not hold within CI's two hours.
+Every open item is listed in signoff/pending with its reason, and doc/runtime.md gives the run times. Run J took 34 minutes of wall time and 252 CPU-minutes, which a 2-core machine could not hold within CI's two hours.
 
 ## Commands
 

@@ -53,7 +53,7 @@ on the benches of commit dabe36f, with at most eight runs on the 8-core machine.
 | settle error_pct, rising and falling | <= 1% | 0.061, 0.040 | 0.127, 0.079 | 0.160, 0.139 | 0.109, 0.038 | 0.235, 0.162 |
 | noise_uvrms | <= 50 uV | 24.2 | 29.8 | 30.8 | 22.8 | 28.1 |
 
-The locked corners of the same benches, in CI run G of the README, read at worst 377 ohm, 57.7 dB and 73.2 deg for ota1, 55.7 dB and 67.0 deg for ota2, a threshold scale of 0.941 to 1.039, 0.95 ns, 0.33% and 29.6 uV. ss_bcs_hot still gives the highest noise, 30.8 uV, and ota1's lowest gain, 56.8 dB. ss devices with best-case passives at -20 C were not run in this pass either.
+The locked corners of the same benches, in CI run J of the README, read at worst 377 ohm, 57.7 dB and 73.2 deg for ota1, 55.7 dB and 67.0 deg for ota2, a threshold scale of 0.941 to 1.039, 0.95 ns, 0.32% and 29.6 uV. ss_bcs_hot still gives the highest noise, 30.8 uV, and ota1's lowest gain, 56.8 dB. ss devices with best-case passives at -20 C were not run in this pass either.
 
 ## Figures of run X
 

@@ -20,30 +20,30 @@ Narrow mode keeps a quarter of the bias bank on. Its OTA currents were read from
 
 ## Parameters
 
-Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run G is `.ci/run` in a clean clone of commit 9e85c5a, which runs every bench below at every corner that its row names. Typical values are at tt, wide mode where the mode is not fixed.
+Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run J is `.ci/run` in a clean clone of commit dabe36f, which runs every bench below at every corner that its row names. Typical values are at tt, wide mode where the mode is not fixed.
 
 | Parameter | Min | Typ | Max | Limit | Source and run |
 |---|---|---|---|---|---|
-| Power, wide mode | | 2.96 mW | | <= 4.0 mW | schematic, run G, tt |
-| Power, narrow mode | | 0.94 mW | | <= 1.2 mW | schematic, run G, tt |
-| SNDR, -3 dBFS sine at 750 kHz, wide mode, 256-clock record | | 70.5 dB | | >= 60 dB | transistors with the DWA in d_cosim, run G, tt (the record's scatter is several dB, README) |
+| Power, wide mode | | 2.96 mW | | <= 4.0 mW | schematic, run J, tt |
+| Power, narrow mode | | 0.94 mW | | <= 1.2 mW | schematic, run J, tt |
+| SNDR, -3 dBFS sine at 750 kHz, wide mode, 256-clock record | | 70.5 dB | | >= 60 dB | transistors with the DWA in d_cosim, run J, tt (the record's scatter is several dB, README) |
 | Peak SNDR, wide mode, 2 MHz | | | | >= 62 dB | model, not built yet |
 | Dynamic range, narrow mode, 200 kHz | | | | >= 76 dB | model, not built yet |
-| Input-referred noise, narrow mode, 200 kHz (estimate) | 23.6 uV | 26.3 uV | 29.6 uV | <= 50 uV | schematic, run G, all corners |
-| First integrator error 7 ns after a half-scale step, wide mode | 0.09% | 0.12% | 0.33% | <= 1% | schematic, run G, all corners |
-| ota1 DC gain, lowest over +-0.4 V output, both modes | 57.7 dB | 60.0 dB | 63.9 dB | >= 50 dB | schematic, run G, all corners |
-| ota2 DC gain, lowest over +-0.4 V output, both modes | 55.7 dB | 61.7 dB | 64.1 dB | >= 50 dB | schematic, run G, all corners |
-| ota1 phase margin, p1 and p2 networks, both modes | 73.2 deg | 75.2 deg | 86.0 deg | >= 60 deg | schematic, run G, all corners |
-| ota2 phase margin, p1 and p2 networks, both modes | 67.0 deg | 72.5 deg | 88.0 deg | >= 60 deg | schematic, run G, all corners |
-| ota1 input offset, untrimmed, sigma of 10 samples | | 0.81 mV | | reported | schematic, run G, tt |
-| Input path (fourteen unit switches) over 0 to vdd | 121 ohm | 180 ohm | 377 ohm | <= 500 ohm | schematic, run G, all corners |
-| Flash threshold scale, read to within 0.82% | 0.941 | 0.990 | 1.039 | 0.9 to 1.1 | schematic, run G, all corners |
-| Comparator decision time on a quarter level | 0.41 ns | 0.59 ns | 0.95 ns | | schematic, run G, all corners |
-| Comparator offset at the sum node, sigma of 10 samples | | 7.2 mV | | reported | schematic, run G, tt |
-| Mean output error at half-scale DC, 256 clocks | 0.0000 FS | 0.0000 FS | 0.00056 FS | <= 0.02 FS | transistors, run G, all corners |
-| Integrator output common mode against its target | 3.8 mV | 4.2 mV | 13.2 mV | <= 25 mV | transistors, run G, all corners |
-| Mean output error at 3/7 V DC, 64 clocks | 0.0000 FS | 0.0000 FS | 0.0000 FS | <= 0.02 FS (project row) | transistors, run G, all corners |
-| Largest x1 or x2 after rst_n is released 12 clocks after power-up | 0.13 V | 0.14 V | 0.28 V | <= 0.4 V (project row) | transistors, run G, all corners |
+| Input-referred noise, narrow mode, 200 kHz (estimate) | 23.6 uV | 26.3 uV | 29.6 uV | <= 50 uV | schematic, run J, all corners |
+| First integrator error 7 ns after a half-scale step, wide mode | 0.09% | 0.13% | 0.32% | <= 1% | schematic, run J, all corners |
+| ota1 DC gain, lowest over +-0.4 V output, both modes | 57.7 dB | 60.0 dB | 63.9 dB | >= 50 dB | schematic, run J, all corners |
+| ota2 DC gain, lowest over +-0.4 V output, both modes | 55.7 dB | 61.7 dB | 64.1 dB | >= 50 dB | schematic, run J, all corners |
+| ota1 phase margin, p1 and p2 networks, both modes | 73.2 deg | 75.2 deg | 86.0 deg | >= 60 deg | schematic, run J, all corners |
+| ota2 phase margin, p1 and p2 networks, both modes | 67.0 deg | 72.5 deg | 88.0 deg | >= 60 deg | schematic, run J, all corners |
+| ota1 input offset, untrimmed, sigma of 10 samples | | 0.81 mV | | reported | schematic, run J, tt |
+| Input path (fourteen unit switches) over 0 to vdd | 121 ohm | 180 ohm | 377 ohm | <= 500 ohm | schematic, run J, all corners |
+| Flash threshold scale, read to within 0.82% | 0.941 | 0.990 | 1.039 | 0.9 to 1.1 | schematic, run J, all corners |
+| Comparator decision time on a quarter level | 0.40 ns | 0.59 ns | 0.95 ns | | schematic, run J, all corners |
+| Comparator offset at the sum node, sigma of 10 samples | | 7.2 mV | | reported | schematic, run J, tt |
+| Mean output error at half-scale DC, 256 clocks | 0.0000 FS | 0.0000 FS | 0.00056 FS | <= 0.02 FS | transistors, run J, all corners |
+| Integrator output common mode against its target | 3.8 mV | 4.2 mV | 13.2 mV | <= 25 mV | transistors, run J, all corners |
+| Mean output error at 3/7 V DC, 64 clocks | 0.0000 FS | 0.0000 FS | 0.0000 FS | <= 0.02 FS (project row) | transistors, run J, all corners |
+| Largest x1 or x2 after rst_n is released 12 clocks after power-up | 0.13 V | 0.14 V | 0.28 V | <= 0.4 V (project row) | transistors, run J, all corners |
 
 ## Loop
 
@@ -75,4 +75,4 @@ The common mode is still settling at the 12-clock release, because the divider t
 | ss_cold | 37 mV | 59 mV | 23 clocks (359 ns) |
 | ss_hot | 40 mV | 72 mV | 24 clocks (375 ns) |
 
-These are schematic figures from 800 ns cuts of loop_dc (run S3, failure notes). Released 12 clocks after a 100 ns ramp, late in p1 or in the middle of p2, x1 and x2 stay within 0.28 V at every corner (run G).
+These are schematic figures from 800 ns cuts of loop_dc (run S3, failure notes). Released 12 clocks after a 100 ns ramp, late in p1 or in the middle of p2, x1 and x2 stay within 0.28 V at every corner (run J).

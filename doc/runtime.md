@@ -139,39 +139,39 @@ The old comparator bench measured 61 to 72 s a run here, where the CI tables bel
 
 ## Record lengths
 
-| Bench | Clocks | Steps | Time a run in run G | minutes |
+| Bench | Clocks | Steps | Time a run in run J | minutes |
 |---|---|---|---|---|
-| loop_sine | 280 after the 100 ns ramp (24 dropped, 12 of them in reset, and 256 kept) | trap | 29.7 minutes | 90 |
-| loop_dc | 280 after the ramp (the mean over clocks 24 to 279) | trap | 29.5 to 31.1 minutes a corner | 90 |
-| loop_mid | 88 after the ramp (the mean over clocks 24 to 87) | trap | 9.5 to 10.3 minutes a corner | 40 |
-| reset | two runs of 21 clocks after the ramp, released 12.4 and 12.75 clocks after it | trap | 4.4 to 4.5 minutes a corner | 20 |
-| power | 40 wide and 28 narrow | trap | 8.4 minutes | default |
+| loop_sine | 280 after the 100 ns ramp (24 dropped, 12 of them in reset, and 256 kept) | trap | 28.7 minutes | 90 |
+| loop_dc | 280 after the ramp (the mean over clocks 24 to 279) | trap | 27.7 to 29.9 minutes a corner | 90 |
+| loop_mid | 88 after the ramp (the mean over clocks 24 to 87) | trap | 9.1 to 9.8 minutes a corner | 40 |
+| reset | two runs of 21 clocks after the ramp, released 12.4 and 12.75 clocks after it | trap | 4.8 to 4.9 minutes a corner | 20 |
+| power | 40 wide and 28 narrow | trap | 7.8 minutes | default |
 
 ## The run-time budget
 
-A whole-modulator clock costs about 1,070 Newton iterations of the 933 MOS devices. In run G the four loop_dc runs took 29.5 to 31.1 minutes each for 287 clock periods (the ramp included), 6.2 to 6.5 s a clock, with seven other runs beside them on this session's 8-core machine. The same iterations took 13 to 16 s a clock on the machines of the earlier runs, because an iteration cost 10 to 14 ms there and about 5 to 6 ms here. So the seconds a clock follow the machine, and the iterations a clock are what the circuit and the simulator set. Held as an iteration count (6 s at 10 ms an iteration, about 600 a clock), the budget is out of reach after the attempts recorded on this page (fewer devices, xtrtol 7, xtrtol 3 twice, damped trapezoidal steps, gear with xtrtol 2, KLU, weaker phase drivers and slower bridge edges), and the best figure is 6.2 s a clock in run G. The 544-clock record is a make target and was not run.
+A whole-modulator clock costs about 1,070 Newton iterations of the 933 MOS devices. In run J the four loop_dc runs took 27.7 to 29.9 minutes each for 287 clock periods (the ramp included), 5.8 to 6.3 s a clock, with seven other runs beside them on this session's 8-core machine. The same iterations took 13 to 16 s a clock on the machines of the earlier runs, because an iteration cost 10 to 14 ms there and about 5 to 6 ms here. So the seconds a clock follow the machine, and the iterations a clock are what the circuit and the simulator set. Held as an iteration count (6 s at 10 ms an iteration, about 600 a clock), the budget is out of reach after the attempts recorded on this page (fewer devices, xtrtol 7, xtrtol 3 twice, damped trapezoidal steps, gear with xtrtol 2, KLU, weaker phase drivers and slower bridge edges), and the best figure is 5.8 s a clock in run J (tt and ss_hot), with ss_cold at 6.3 s. Counted in seconds on this machine, the budget is met at three corners and missed at ss_cold. The 544-clock record is a make target and was not run.
 
 ## CI
 
-Run G is `.ci/run` in a clean clone of commit 9e85c5a on this session's 8-core machine (`nproc` 8), with an empty HOME and nothing else running. It took 34.4 minutes of wall time and 251 CPU-minutes (user time of the whole run) and ended SIGNOFF OPEN with every failure on the open list. The start and end minutes are counted from the start of .ci/run, and the minutes of each bench are summed from the start and end times of its run folders. With at most eight runs on eight cores they equal its CPU-minutes to within a few percent.
+Run J is `.ci/run` in a clean clone of commit dabe36f on this session's 8-core machine (`nproc` 8), with an empty HOME and nothing else running. It took 34.0 minutes of wall time and 252 CPU-minutes (user time of the whole run) and ended SIGNOFF OPEN with every failure on the open list. The start and end minutes are counted from the start of .ci/run, and the minutes of each bench are summed from the start and end times of its run folders. With at most eight runs on eight cores they equal its CPU-minutes to within a few percent.
 
 | Bench | Runs | Minutes summed | Start | End |
 |---|---|---|---|---|
-| loop_dc | 4 | 120.6 | 0.3 | 31.5 |
-| loop_sine | 1 | 29.7 | 0.3 | 30.0 |
-| loop_mid | 4 | 39.4 | 13.0 | 32.5 |
-| reset | 4 | 17.8 | 25.8 | 34.4 |
-| power | 1 | 8.4 | 4.5 | 12.9 |
-| comparator | 14 | 17.7 | 7.1 | 26.2 |
-| ota1 | 18 | 9.3 | 1.5 | 7.4 |
-| settle | 4 | 4.3 | 0.4 | 2.6 |
-| ota2 | 8 | 4.1 | 3.2 | 4.8 |
-| noise, tgate, dwa_sim and the planted fault | 14 | under 1 | 0.3 | 34.4 |
+| loop_dc | 4 | 114.1 | 0.3 | 30.3 |
+| loop_sine | 1 | 28.7 | 0.3 | 29.1 |
+| loop_mid | 4 | 38.3 | 14.9 | 33.8 |
+| reset | 4 | 19.5 | 28.0 | 33.9 |
+| power | 1 | 7.8 | 5.9 | 13.7 |
+| comparator | 14 | 21.8 | 8.4 | 29.3 |
+| ota1 | 18 | 8.7 | 2.8 | 8.8 |
+| settle | 4 | 9.0 | 0.4 | 4.8 |
+| ota2 | 8 | 4.0 | 4.5 | 6.3 |
+| noise, tgate, dwa_sim and the planted fault | 14 | under 1 | 0.3 | 34.0 |
 | sum | | about 252 | | |
 
-The block benches (ota1, ota2, comparator, settle, noise and tgate) sum about 36 CPU-minutes, against about 190 in run F. The whole-modulator runs take the rest. loop_dc and loop_sine start at minute 0, because the locked rows list them first. The other benches take the remaining three cores in the order of the rows, so loop_mid at ff_hot and the reset bench, which start last, end 1 to 3 minutes after loop_dc.
+The block benches (ota1, ota2, comparator, settle, noise and tgate) sum about 44 CPU-minutes, against about 190 in run F. Run G, the same CI on commit 9e85c5a with the lighter settle and comparator settings, took 34.4 minutes and 251 CPU-minutes, with 36 CPU-minutes of block benches. The whole-modulator runs take the rest. loop_dc and loop_sine start at minute 0, because the locked rows list them first. The other benches take the remaining three cores in the order of the rows, so loop_mid at ff_hot and the reset bench, which start last, end about 3.5 minutes after loop_dc.
 
-A 2-core machine could not hold this CI. Its 251 CPU-minutes would need about 126 minutes on two cores, past CI's 120, and more again once the drawn core and the model bring their own benches.
+A 2-core machine could not hold this CI. Its 252 CPU-minutes would need about 126 minutes on two cores, past CI's 120, and more again once the drawn core and the model bring their own benches.
 
 Run F, the clean-clone run of commit 407a707 on an earlier machine, is kept below for comparison. It took 81 minutes of wall time and 497 CPU-minutes, with loop_dc stopped at its old 40-minute limit. For its first 32 minutes two to four loop_dc runs of run L shared the machine with it. Run E, on commit 766762c, is beside it.
 
@@ -193,7 +193,8 @@ Run F, the clean-clone run of commit 407a707 on an earlier machine, is kept belo
 
 | Run | What was run |
 |---|---|
-| G | `.ci/run` in a clean clone of commit 9e85c5a, empty HOME |
+| G | `.ci/run` in a clean clone of commit 9e85c5a, empty HOME (settle and comparator at their lighter settings) |
+| J | `.ci/run` in a clean clone of commit dabe36f, empty HOME |
 | Y1 to Y5 | study decks of loop_dc with xtrtol 3, with and without breakpoints, through `signoff sim` on commit 8947f65 |
 | B1 | `signoff sim` of ota1, ota2, settle, noise and tgate at single corners on commit 8947f65 (the benches before this stage) |
 | B2 | the same benches on commits 159d054 and 70149d5 (the lighter settings) |
