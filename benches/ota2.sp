@@ -5,7 +5,9 @@ Second OTA in its own integrator: gain, loop phase margins
 * Against reltol 1e-4 runs at tt in both modes, ss_hot in wide mode and ss_cold
 * and ff_hot in narrow mode, gear at reltol 3e-4 moved the lowest gain by at
 * most 0.37 dB (ss_cold, narrow), the p1 reading at ff_hot in narrow mode by
-* 0.63 dB and the phase margins by at most 0.01 deg. Every operating point of
+* 0.63 dB and the phase margins by at most 0.01 deg, with the earlier
+* hand-drawn load. With the adder's own branch the lowest gain reads 55.71 dB
+* at 3e-4 against 55.98 dB at 1e-4 (ss_cold, narrow). Every operating point of
 * this bench ends in gmin stepping, so noopiter skips the plain Newton attempt.
 .option method=gear reltol=3e-4 noopiter
 
