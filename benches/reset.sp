@@ -40,80 +40,48 @@ xbiasdc vdddc 0 ibiasdc 0 vbpdc vbpcdc vbncdc vbndc vcmi1dc vcmi2dc vcmodc bias
 
 .control
 
-* release late in p1, 0.4 of a period after the rising edge at 287.5 ns
-tran 0.5n 430n
-let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
-let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
-meas tran x1_late_p1 max x1 from=293.75n to=430n
-meas tran x2_late_p1 max x2 from=293.75n to=430n
-let vcmo_error = abs(v(xdut.vcmo) - v(vcmodc)*v(vdd)/v(vdddc))
-meas tran vcmo_late_p1 find vcmo_error at=293.75n
-let vcmo_error_mv = vcmo_late_p1*1e3
-print vcmo_error_mv
-let swing_v = x1_late_p1
-if x2_late_p1 > swing_v
-  let swing_v = x2_late_p1
-end
-print swing_v
+* releases late in p1 and in the middle of p2, 0.4 and 0.75 of a period after
+* the rising edge at 287.5 ns
+* Each case runs in a plot of its own, so a measure that fails leaves its
+* name undefined and the print after it fails too.
+foreach release 293.75n 299.22n
+  alterparam trst=$release
+  reset
+  tran 0.5n 430n
+  let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
+  let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
+  meas tran x1_max max x1 from=$release to=430n
+  meas tran x2_max max x2 from=$release to=430n
+  let vcmo_error = abs(v(xdut.vcmo) - v(vcmodc)*v(vdd)/v(vdddc))
+  meas tran vcmo_release find vcmo_error at=$release
+  let vcmo_error_mv = vcmo_release*1e3
+  print vcmo_error_mv
+  let swing_v = x1_max
+  if x2_max > swing_v
+    let swing_v = x2_max
+  end
+  print swing_v
 
-* settled states at the rising clock edges, where each p2 has settled
-let x1_settled = 0
-let x2_settled = 0
-let edge = 287.5n
-while edge < 430n
-  meas tran x1_edge find x1 at=$&edge
-  meas tran x2_edge find x2 at=$&edge
-  if x1_edge > x1_settled
-    let x1_settled = x1_edge
+  * settled states at the rising clock edges, where each p2 has settled
+  let x1_settled = 0
+  let x2_settled = 0
+  let edge = 287.5n
+  while edge < 430n
+    meas tran x1_edge find x1 at=$&edge
+    meas tran x2_edge find x2 at=$&edge
+    if x1_edge > x1_settled
+      let x1_settled = x1_edge
+    end
+    if x2_edge > x2_settled
+      let x2_settled = x2_edge
+    end
+    let edge = edge + 15.625n
   end
-  if x2_edge > x2_settled
-    let x2_settled = x2_edge
+  let settled_v = x1_settled
+  if x2_settled > settled_v
+    let settled_v = x2_settled
   end
-  let edge = edge + 15.625n
+  print x1_settled x2_settled settled_v
 end
-let settled_v = x1_settled
-if x2_settled > settled_v
-  let settled_v = x2_settled
-end
-print x1_settled x2_settled settled_v
-
-* release in the middle of p2, 0.75 of a period after that edge
-alterparam trst=299.22n
-reset
-tran 0.5n 430n
-let x1 = abs(v(xdut.x1p) - v(xdut.x1n))
-let x2 = abs(v(xdut.x2p) - v(xdut.x2n))
-meas tran x1_mid_p2 max x1 from=299.22n to=430n
-meas tran x2_mid_p2 max x2 from=299.22n to=430n
-let vcmo_error = abs(v(xdut.vcmo) - v(vcmodc)*v(vdd)/v(vdddc))
-meas tran vcmo_mid_p2 find vcmo_error at=299.22n
-let vcmo_error_mv = vcmo_mid_p2*1e3
-print vcmo_error_mv
-let swing_v = x1_mid_p2
-if x2_mid_p2 > swing_v
-  let swing_v = x2_mid_p2
-end
-print swing_v
-
-* settled states at the rising clock edges, where each p2 has settled
-let x1_settled = 0
-let x2_settled = 0
-let edge = 287.5n
-while edge < 430n
-  meas tran x1_edge find x1 at=$&edge
-  meas tran x2_edge find x2 at=$&edge
-  if x1_edge > x1_settled
-    let x1_settled = x1_edge
-  end
-  if x2_edge > x2_settled
-    let x2_settled = x2_edge
-  end
-  let edge = edge + 15.625n
-end
-let settled_v = x1_settled
-if x2_settled > settled_v
-  let settled_v = x2_settled
-end
-print x1_settled x2_settled settled_v
 .endc
 .end

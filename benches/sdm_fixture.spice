@@ -1,5 +1,6 @@
 * Bench fixture of the whole modulator: supplies, clock, bias, mode, reset and loads
-* Decks set fclk, tramp and narrow, and drive inp and inn.
+* Decks set fclk, tramp and narrow, and drive inp and inn. The reset deck
+* also sets its own release time, trst.
 
 * start-up
 * rst_n is held for 12 clocks after the supply ramp, as the datasheet asks.

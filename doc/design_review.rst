@@ -259,8 +259,8 @@ for it, and R27 to R38 from the review of the corner work.
      - The outer thresholds are bisected inside their sweep brackets, so
        threshold_scale is the mean spacing of thresholds 0 and 14 read to
        within 0.82%. A run costs about a third more CPU than before (88
-       against 66 s at tt), because the looser setting that held the cost
-       stopped at a crossing.
+       against 66 s at tt, run Q1), because the looser setting that held
+       the cost stopped at a crossing.
      - own row threshold_scale at every corner
    * - R31
      - A 256-clock record cannot tell 63.7 from 72.5 dB, because the ideal
@@ -275,8 +275,8 @@ for it, and R27 to R38 from the review of the corner work.
      - minor
      - The adder's branches are subcircuits of the adder, and the ota1 and
        ota2 benches load their outputs with them. ota2's lowest gain then
-       reads 55.7 dB (ss_cold, narrow).
-     - ota1 bench
+       reads 55.7 dB (ss_cold, narrow, run J).
+     - ota1 and ota2 benches
    * - R33
      - CI would overrun once the drawn core and the model land, because
        loop_dc waited behind the block benches and configurations ran one
@@ -321,7 +321,7 @@ for it, and R27 to R38 from the review of the corner work.
        divider's slowest pole twice as fast and that costs more than the
        narrow-mode target leaves. The datasheet gives the time from the
        supply ramp to a settled common mode, 18 clocks at tt and 24 at
-       ss_hot. The 0.677 V came from a start through ngspice's transient
+       ss_hot (run S3). The 0.677 V came from a start through ngspice's transient
        fallback, which the fixture no longer takes.
      - reset bench prints vcmo's distance from its settled value at the
        release

@@ -210,4 +210,5 @@ Run F, the clean-clone run of commit 407a707 on an earlier machine, is kept belo
 | H | `signoff sim sweeps/crossings.toml` of the six block benches at the five crossings on the benches of commit dabe36f |
 | S1 to S9 | cuts of the whole-modulator decks for the defined start and the common-mode settling (failure notes name each) |
 | R1 | `signoff sim signoff/sdm.toml reset` at the four corners on commit e191c02 |
+| R2 | the same command on the reset bench whose two releases run in one loop, after run J; every figure as in run J |
 | P1, P2 | `signoff sim signoff/sdm.toml power --corner tt` on commits 3951b9c (stopped) and eab3870 |
