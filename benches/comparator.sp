@@ -216,7 +216,9 @@ while j < nd
   let j = j + 1
 end
 
-* trip points, halfway between the lowest high decision and the highest low decision under it
+* trip points from every decision
+* Each lies halfway between the lowest high decision and the highest low one
+* under it.
 * A comparator that is high at the lowest input or never goes high keeps a
 * trip point far outside the sweep, which spoils the scale and the code check.
 let trip = vector(ntap)
