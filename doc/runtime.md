@@ -169,7 +169,7 @@ Run J is `.ci/run` in a clean clone of commit dabe36f on this session's 8-core m
 | noise, tgate, dwa_sim and the planted fault | 14 | under 1 | 0.3 | 34.0 |
 | sum | | about 252 | | |
 
-The block benches (ota1, ota2, comparator, settle, noise and tgate) sum about 44 CPU-minutes, against about 190 in run F. Run G, the same CI on commit 9e85c5a with the lighter settle and comparator settings, took 34.4 minutes and 251 CPU-minutes, with 36 CPU-minutes of block benches. The whole-modulator runs take the rest. loop_dc and loop_sine start at minute 0, because the locked rows list them first. The other benches take the remaining three cores in the order of the rows, so loop_mid at ff_hot and the reset bench, which start last, end about 3.5 minutes after loop_dc.
+Run J2, the same on commit b10e136, whose reset deck runs its two releases in one loop, took 38.9 minutes and 290 CPU-minutes with every figure as in run J. The block benches (ota1, ota2, comparator, settle, noise and tgate) sum about 44 CPU-minutes, against about 190 in run F. Run G, the same CI on commit 9e85c5a with the lighter settle and comparator settings, took 34.4 minutes and 251 CPU-minutes, with 36 CPU-minutes of block benches. The whole-modulator runs take the rest. loop_dc and loop_sine start at minute 0, because the locked rows list them first. The other benches take the remaining three cores in the order of the rows, so loop_mid at ff_hot and the reset bench, which start last, end about 3.5 minutes after loop_dc.
 
 A 2-core machine could not hold this CI. Its 252 CPU-minutes would need about 126 minutes on two cores, past CI's 120, and more again once the drawn core and the model bring their own benches.
 
@@ -195,6 +195,7 @@ Run F, the clean-clone run of commit 407a707 on an earlier machine, is kept belo
 |---|---|
 | G | `.ci/run` in a clean clone of commit 9e85c5a, empty HOME (settle and comparator at their lighter settings) |
 | J | `.ci/run` in a clean clone of commit dabe36f, empty HOME |
+| J2 | `.ci/run` in a clean clone of commit b10e136, empty HOME |
 | Y1 to Y5 | study decks of loop_dc with xtrtol 3, with and without breakpoints, through `signoff sim` on commit 8947f65 |
 | B1 | `signoff sim` of ota1, ota2, settle, noise and tgate at single corners on commit 8947f65 (the benches before this stage) |
 | B2 | the same benches on commits 159d054 and 70149d5 (the lighter settings) |
