@@ -5,6 +5,10 @@ import os
 import klayout.db as db
 
 UNIT = "7.2u"
+
+# Columns sit at the Metal5 spacing of the units' bottom plates. Rows are
+# 1 um further apart, which took the outputs' coupling to the ring and to the
+# DAC plates from 86 fF to 54 fF a side (total on each output).
 PITCH = 8.64
 ROW_PITCH = 9.64
 COLUMNS = 10
@@ -19,7 +23,7 @@ BOTTOM_NETS = {"sump": "outp", "sumn": "outn"}
 
 # One slot of each net's sixteen is a dummy, at the outer end of a row.
 # These four keep the P and N centroids together; the Ci centroid then sits
-# 4/30 of a row pitch from the DAC centroid.
+# 1.5 um from the DAC centroid in y, the least that outer-end dummies allow.
 DUMMY_SLOTS = {(4, 1), (4, 8), (6, 1), (6, 8)}
 
 # The gap between rows 4 and 5 is widened to cut sump to sumn and outp to
@@ -35,12 +39,16 @@ TRACKS = {"outp": -3.75, "sump": -2.5, "topp": -1.25, "vss": 0.0, "topn": 1.25, 
 LEFT_LINES = {2: 0.6, 7: 2.6, 3: 4.6, 6: 6.6}
 RIGHT_LINES = {6: 0.6, 3: 2.6, 7: 4.6, 2: 6.6}
 
+# The straps run past the outer unit of each row as far as TM1.b allows, so
+# that the end units see part of a strap beside them as the others do.
+STRAP_OVERHANG = 0.69
+
 BOTTOM = 2.6
 TOP_MARGIN = 1.0
 STACK_Y = 1.6
 
 LAYERS = {
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "Metal2.label": (10, 25),
 }
@@ -98,6 +106,17 @@ def draw(layout):
         box("TopMetal1", x - 1.0, row_y(9) + 0.45, x + 1.0, row_y(0) + 6.75)
         for row in range(ROWS - 1):
             square("TopVia1", x, (row_y(row) + row_y(row + 1) + 7.2) / 2, 0.42)
+    # substrate ties under the corner dummies
+    tie = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
+    for row in (0, 9):
+        for column in (0, 9):
+            x, y = column_x(column) + 3.6, row_y(row) + 3.6
+            cell.insert(db.DCellInstArray(tie.cell_index(), db.DTrans(db.DVector(x - 0.5, y - 0.5))))
+            for name in ("Metal2", "Metal3", "Metal4"):
+                square(name, x, y, 0.4)
+            for name in ("Via1", "Via2", "Via3", "Via4"):
+                square(name, x, y, 0.19)
+
     for row, column in DUMMY_SLOTS:
         ring = 0 if column == 1 else 9
         x1, y1, x2, y2 = plate(row, column)
@@ -119,7 +138,8 @@ def draw(layout):
             track = centre + TRACKS[net]
             strap_y = y - 1.7 * side
             end = track - 0.63 * side
-            box("TopMetal1", column_x(outer) + (0.45 if side < 0 else 6.75), strap_y - 0.82, end, strap_y + 0.82)
+            start = column_x(outer) + (0.45 - STRAP_OVERHANG if side < 0 else 6.75 + STRAP_OVERHANG)
+            box("TopMetal1", start, strap_y - 0.82, end, strap_y + 0.82)
             square("TopVia1", track, strap_y, 0.42)
             square("Metal5", track, strap_y, 0.62)
             square("Via4", track, strap_y, 0.19)

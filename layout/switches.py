@@ -12,6 +12,14 @@ LAYERS = {
 AXIS = 20.0
 DEVICE_Y = 7.6
 
+# Left edges of the P side's devices, from the axis; the N side is the mirror
+RESET_X = -15.86
+TRANSFER_X = -12.6
+CHARGE_X = -8.66
+TAP_X = -19.0
+SHORT_N_X = -4.3
+SHORT_P_X = -0.5
+
 # Rails on Metal3 below the devices, bottom up
 RAILS = {"vss": 1.4, "vcmi": 2.2, "vcms": 3.0, "p1e": 3.8, "p2e": 4.6, "rst": 5.4, "rstb": 6.2}
 
@@ -57,9 +65,9 @@ def pcell_boxes(layout, pcell, layer):
 
 
 def mos(paint, kind, w, l, ng, x, y):
-    """Places one MOS with its gate fingers joined below and its terminals
-    brought out: even strips to a Metal1 bar above, odd strips to a Metal2
-    strap across the middle. Returns the points where the leads leave."""
+    """Places one MOS with its gate fingers joined below, its even strips
+    joined by a Metal1 bar above and its odd strips brought to Metal2 vias
+    across the middle. Returns where the leads can leave."""
     pcell = paint.layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": ng})
     paint.place(pcell, x, y)
     strips = [box for box in pcell_boxes(paint.layout, pcell, "Metal1") if box[2] == 0.0]
@@ -93,7 +101,7 @@ def mos(paint, kind, w, l, ng, x, y):
         paint.square("Via1", centre, middle + 0.21, 0.19)
     odd = [x + (strip[0] + strip[1]) / 2 for strip in strips[1::2]]
     return {"gate": gate_x, "bar": bar_y, "middle": middle, "odd": (odd[0], odd[-1]),
-            "left": x, "right": x + strips[-1][1] + 0.07, "even": (x + even[0][0], x + even[-1][1])}
+            "left": x, "even": (x + even[0][0], x + even[-1][1])}
 
 
 def bar_lead(paint, x, bar_y, to_y):
@@ -125,25 +133,25 @@ def tap(paint, kind, x, y, rail):
 
 def side(paint):
     # reset switch, summing node to vcms
-    reset = mos(paint, "nmos", "8u", "0.3u", "2", AXIS - 14.76 - 1.1, DEVICE_Y)
+    reset = mos(paint, "nmos", "8u", "0.3u", "2", AXIS + RESET_X, DEVICE_Y)
     gate_lead(paint, reset, "rst")
     strap_lead(paint, reset, reset["left"] - 0.7, RAILS["vcms"])
     bar_lead(paint, reset["gate"], reset["bar"], TRACKS["sum"])
 
     # summing-node switch, top plate to summing node
-    transfer = mos(paint, "nmos", "24u", "0.13u", "4", AXIS - 11.5 - 1.1, DEVICE_Y)
+    transfer = mos(paint, "nmos", "24u", "0.13u", "4", AXIS + TRANSFER_X, DEVICE_Y)
     gate_lead(paint, transfer, "p2e")
     strap_lead(paint, transfer, transfer["left"] - 0.7, TRACKS["sum"])
     bar_lead(paint, transfer["gate"], transfer["bar"], TRACKS["top"])
 
     # top plate to vcmi
-    charge = mos(paint, "nmos", "8u", "0.3u", "2", AXIS - 7.56 - 1.1, DEVICE_Y)
+    charge = mos(paint, "nmos", "8u", "0.3u", "2", AXIS + CHARGE_X, DEVICE_Y)
     gate_lead(paint, charge, "p1e")
     strap_lead(paint, charge, charge["left"] - 0.7, RAILS["vcmi"])
     bar_lead(paint, charge["gate"], charge["bar"], TRACKS["top"])
 
     # substrate tie at the outer end
-    tap(paint, "ptap1", AXIS - 19.0, DEVICE_Y, RAILS["vss"])
+    tap(paint, "ptap1", AXIS + TAP_X, DEVICE_Y, RAILS["vss"])
 
     # tracks towards the top pins
     paint.box("Metal3", transfer["gate"] - 0.2, TRACKS["top"] - 0.2, AXIS + TOP_PINS["topp"] + 0.2, TRACKS["top"] + 0.2)
@@ -158,19 +166,20 @@ def draw(layout):
     for paint in (left, right):
         side(paint)
 
-    # top pins: Metal2 from the tracks or the tgate up to the top edge
-    for net in ("sump", "topp"):
-        track = TRACKS["sum"] if net.startswith("sum") else TRACKS["top"]
-        x = AXIS + TOP_PINS[net]
-        for paint, name in ((left, net), (right, net[:-1] + "n")):
-            paint.box("Metal2", x - 0.2, track - 0.2, x + 0.2, TOP)
-            paint.square("Via2", x, track, 0.19)
-            pins[name] = [db.DBox(paint.x(x) - 0.2, track - 0.2, paint.x(x) + 0.2, TOP)]
+    # top pins from the tracks
+    for track in TRACKS:
+        x = AXIS + TOP_PINS[track + "p"]
+        for paint, suffix in ((left, "p"), (right, "n")):
+            paint.box("Metal2", x - 0.2, TRACKS[track] - 0.2, x + 0.2, TOP)
+            paint.square("Via2", x, TRACKS[track], 0.19)
+            pins[track + suffix] = [db.DBox(paint.x(x) - 0.2, TRACKS[track] - 0.2, paint.x(x) + 0.2, TOP)]
 
     # output short, a tgate across the axis
+    # Its NMOS sits left of the axis and its PMOS right, so outp and outn
+    # differ here by about 0.5 fF.
     paint = left
-    nmos = mos(paint, "nmos", "12u", "0.3u", "3", AXIS - 4.3, DEVICE_Y)
-    pmos = mos(paint, "pmos", "24u", "0.3u", "6", AXIS - 0.5, DEVICE_Y)
+    nmos = mos(paint, "nmos", "12u", "0.3u", "3", AXIS + SHORT_N_X, DEVICE_Y)
+    pmos = mos(paint, "pmos", "24u", "0.3u", "6", AXIS + SHORT_P_X, DEVICE_Y)
     gate_lead(paint, nmos, "rst")
     gate_lead(paint, pmos, "rstb")
     paint.box("Metal1", nmos["even"][0], nmos["bar"] - 0.2, pmos["even"][1], nmos["bar"] + 0.2)
@@ -182,7 +191,7 @@ def draw(layout):
     pins["outp"] = [db.DBox(outp_x - 0.2, TOP - 1.2, outp_x + 0.2, TOP)]
     pins["outn"] = [db.DBox(outn_x - 0.2, TOP - 1.2, outn_x + 0.2, TOP)]
 
-    # n-well of the tgate's PMOS with its tie below the device
+    # n-well of the tgate's PMOS, tied beside the device
     ntap_x, ntap_y = AXIS + BOTTOM_PINS["vdd"] - 0.5, DEVICE_Y + 1.0
     paint.box("NWell", pmos["left"] - 0.31, DEVICE_Y - 0.31, ntap_x + 1.24, DEVICE_Y + 4.31)
     pcell = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})

@@ -277,3 +277,9 @@ Run P1, `signoff sim signoff/sdm.toml power --corner tt` on commit 3951b9c, stop
 ## Lighter settle and comparator benches stopped at a crossing
 
 The corner crossings, rerun on the lighter block benches, stopped twice with ff devices at 1.26 V, -20 C and worst-case passives (ff_wcs_cold). The settle bench at trapezoidal steps, reltol 3e-3, 0.5 ns steps and uic stopped with 'timestep too small' at 147 ns, at node s8. The comparator bench stopped at 11.08 ns, 2.3 ns after the edge, at xclkgen.ckb, first in an outer bisection at gear and reltol 3e-3, and with the middle bisection at 1e-3 in the delay run. Run Q1 is `signoff sim` of variants of both decks from a study configuration with the crossing corners, tt and ss_hot. For the comparator, a smaller step cap or trapezoidal steps in the delay run did not help, and all 25 decisions at reltol 1e-3 ran at every crossing. For the settle bench, reltol 1e-3 or gear with 0.5 ns steps stopped at the same crossing, 0.2 ns steps with uic stopped at tt at 83 ns, and 0.2 ns steps without uic ran at the five corners tried. Both benches went back to their earlier settings, gear at 1e-3 for the comparator's decisions (the delay run keeps 3e-4) and trapezoidal steps at 1e-3 with 0.1 ns steps for the settle bench, without uic because every source now ramps from zero. The comparator then takes about 88 s a run and the settle bench about 140 s, against 62 and 60 s at the looser settings, and the settle bench reads within 0.001% of reltol 1e-4 at tt and ss_hot. Where these stops come from was not looked into beyond the nodes named. They fall at the clock generator's input buffer and at a select input, which suggests the same kind of fast edge inside a long step as the ckl and delay-chain stops above.
+
+## Capacitor array row order left the two sides unequal
+
+The first int1_caps (commit 9e95ef5) put one net in each row of eight, in the order sump, topn, topp, sumn, sumn, topp, topn, sump from the top. Both sump rows then lay against the dummy ring and both sumn rows against each other in the middle, so the two sides saw different neighbours. Run CA1 is `signoff extract` of that array from a study configuration of the array alone. It read sump 41.1 fF and sumn 34.8 fF of wiring in all, with 10.2 fF and 2.9 fF of it to vss, and outp 97.2 fF against outn 73.3 fF, most of the difference being outp's Metal5 beside the ring's Metal5 at 0.24 um.
+
+Rows of one net cannot fix this, because in a pattern mirrored about the centre line the P and N rows always sit at different distances from the ring. The array now splits every row at the channel: the upper half holds the P side on the left and the N side on the right, and the lower half the reverse. The two sides are then mirror images of each other, and each DAC row lies between a Ci row and a DAC row of its own net. Run CA2, the same extraction of that array at a row pitch of 8.64 um, read topp and topn 35.1 fF, sump 41.9 fF and sumn 41.5 fF, and outp and outn 85.8 and 85.5 fF. Run CA3 spread the rows to 9.64 um and took the outputs to 54.4 fF each with little change elsewhere.
