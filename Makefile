@@ -6,9 +6,31 @@ BUILD := build
 DWA_RTL := rtl/dwa.sv
 
 .DELETE_ON_ERROR:
-.PHONY: all dwa-sim test check loop-sine loop-long crossings
+.PHONY: all layout dwa-sim test check loop-sine loop-long crossings
 
-all: $(BUILD)/dwa_cosim.so
+all: $(BUILD)/dwa_cosim.so layout
+
+# Drawn first integrator
+# The PDK's PCells exist only inside the KLayout application, so the script
+# runs in klayout, not in a plain Python.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(BUILD)/gds/int1.gds $(BUILD)/gds/ota1.gds $(BUILD)/extracted/int1_merged.spice
+
+$(BUILD)/gds/int1.gds $(BUILD)/gds/ota1.gds &: $(wildcard layout/*.py)
+	mkdir -p $(BUILD) && rm -f $(BUILD)/gds/int1.gds $(BUILD)/gds/ota1.gds
+	klayout -zz -r layout/int1.py >$(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }
+	test -f $(BUILD)/gds/int1.gds -a -f $(BUILD)/gds/ota1.gds || { cat $(BUILD)/layout.log; echo "layout/int1.py wrote no GDS" >&2; exit 1; }
+
+# Extracted first integrator with its parallel fingers merged, which the
+# sign-off simulates in place of Magic's finger-by-finger netlist
+$(BUILD)/extracted/int1_merged.spice: $(BUILD)/gds/int1.gds python/merge_fingers.py $(wildcard spice/*.spice)
+	signoff extract signoff/int1.toml int1
+	$(PYTHON) python/merge_fingers.py $(BUILD)/extracted/int1.spice $@
+
+doc/int1_layout.png: $(BUILD)/gds/int1.gds layout/plot.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/plot.py
 
 # d_cosim library
 # vlnggen names its library after the first .v argument and writes it to the

@@ -70,7 +70,7 @@ rtn topn vcmi1 1g noisy=0
 itop topn topp dc 0 ac 0
 
 xbias vdd 0 ibias mode vbp vbpc vbnc vbn vcmi1 vcmi2 vcmo bias
-xdut vdd 0 vref inp inn outp outn sump sumn topp topn cmfb vcmi1 vcmi2 vcmo rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 vbp vbpc vbnc vbn p1 p1b p1e p1eb p2 p2b p2e p2eb int1
+xdut vdd 0 vref inp inn outp outn sump sumn topp topn cmfb vcmi1 vcmi2 vcmo rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 vbp vbpc vbnc vbn p1 p1b p1e p2 p2b p2e int1
 
 * load: adder and second integrator inputs
 xlop outp 0 cap_cmim w=14.4u l=14.4u

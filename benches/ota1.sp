@@ -67,7 +67,14 @@ xbias vdd 0 ibias mode vbp vbpc vbnc vbn vcmi1 vcmi2 vcmo bias
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1r p1rb clkq clkd clkgen
 
 * the first integrator's own network
-xnet vdd 0 vref inp inn x1p x1n sump sumn topp topn vcmi1 vcmi2 rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 p1 p1b p1e p1eb p2 p2b p2e p2eb int1_network
+xnet vdd 0 vref inp inn x1p x1n sump sumn topp topn vcmi1 vcmi2 rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 p1 p1b p1e p2 p2b p2e int1_network
+* wiring of the drawn network, the estimate that the schematic carried
+xwtp topp 0 cparasitic c=40f
+xwtn topn 0 cparasitic c=40f
+xwsp sump 0 cparasitic c=15f
+xwsn sumn 0 cparasitic c=15f
+xwop x1p 0 cparasitic c=30f
+xwon x1n 0 cparasitic c=30f
 
 * device under test, loop probes between its outputs and the network
 xdut vdd 0 sumn sump op on cmfb vbp vbpc vbnc vbn ota1

@@ -56,7 +56,7 @@ rrstb rstbsrc rstb 1k
 * device under test and its loads
 xbias vdd 0 ibias mode vbp vbpc vbnc vbn vcmi1 vcmi2 vcmo bias
 xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1r p1rb clkq clkd clkgen
-xdut vdd 0 vref inp inn x1p x1n sum1p sum1n top1p top1n cmfb1 vcmi1 vcmi2 vcmo rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 vbp vbpc vbnc vbn p1 p1b p1e p1eb p2 p2b p2e p2eb int1
+xdut vdd 0 vref inp inn x1p x1n sum1p sum1n top1p top1n cmfb1 vcmi1 vcmi2 vcmo rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 vbp vbpc vbnc vbn p1 p1b p1e p2 p2b p2e int1
 xint2 vdd 0 x1p x1n x2p x2n vcmi2 vcmo rst rstb vbp vbpc vbnc vbn p1 p1b p1e p1eb p2 p2b p2e p2eb int2
 xadd vdd 0 inp inn x1p x1n x2p x2n sump sumn mid vcmo p2 p2b p1r p1rb adder
 xflash vdd 0 vref sump sumn clkq mid d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 flash

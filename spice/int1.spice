@@ -1,7 +1,11 @@
 * First integrator: switched-capacitor network, ota1 and its common-mode loop
 .include int1_network.spice
-.subckt int1 vdd vss vref inp inn outp outn sump sumn topp topn cmfb vcmi vcms vcmo rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 vbp vbpc vbnc vbn p1 p1b p1e p1eb p2 p2b p2e p2eb
-xnet vdd vss vref inp inn outp outn sump sumn topp topn vcmi vcms rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 p1 p1b p1e p1eb p2 p2b p2e p2eb int1_network
+.include dac.spice
+.include tgate.spice
+.include cmfb.spice
+.include ota1.spice
+.subckt int1 vdd vss vref inp inn outp outn sump sumn topp topn cmfb vcmi vcms vcmo rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 vbp vbpc vbnc vbn p1 p1b p1e p2 p2b p2e
+xnet vdd vss vref inp inn outp outn sump sumn topp topn vcmi vcms rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 p1 p1b p1e p2 p2b p2e int1_network
 xota vdd vss sumn sump outp outn cmfb vbp vbpc vbnc vbn ota1
 xcmfb vdd vss outp outn cmfb vcmo vbn p1 p1b p2 p2b cmfb
 .ends int1

@@ -1,5 +1,5 @@
-* First integrator's switched-capacitor network: DAC, Ci1, switches and wire loads
-.subckt int1_network vdd vss vref inp inn outp outn sump sumn topp topn vcmi vcms rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 p1 p1b p1e p1eb p2 p2b p2e p2eb
+* First integrator's switched-capacitor network: DAC, Ci1 and switches
+.subckt int1_network vdd vss vref inp inn outp outn sump sumn topp topn vcmi vcms rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 p1 p1b p1e p2 p2b p2e
 
 * DAC, input sampled on units 0 to 13
 xdac vdd vss vref inp inn topp topn s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 p1 p1b p2 p2b dac
@@ -56,13 +56,6 @@ xrsp sump rst vcms vss sg13_lv_nmos w=8u l=0.3u ng=2 $ takes the DAC's p2 charge
 xrsn sumn rst vcms vss sg13_lv_nmos w=8u l=0.3u ng=2
 xrso outp outn rst rstb vdd vss int1_output_short
 
-* wire loads
-xwtp topp vss cparasitic c=40f
-xwtn topn vss cparasitic c=40f
-xwsp sump vss cparasitic c=15f
-xwsn sumn vss cparasitic c=15f
-xwop outp vss cparasitic c=30f
-xwon outn vss cparasitic c=30f
 .ends int1_network
 
 * reset switch across the outputs, also measured alone

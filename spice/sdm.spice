@@ -6,7 +6,7 @@ xbias vdd vss ibias mode vbp vbpc vbnc vbn vcmi1 vcmi2 vcmo bias
 xclk vdd vss clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1r p1rb clkq clkd clkgen
 
 * loop filter
-xint1 vdd vss vref inp inn x1p x1n sum1p sum1n top1p top1n cmfb1 vcmi1 vcmi2 vcmo rst rstb sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 vbp vbpc vbnc vbn p1 p1b p1e p1eb p2 p2b p2e p2eb int1
+xint1 vdd vss vref inp inn x1p x1n sum1p sum1n top1p top1n cmfb1 vcmi1 vcmi2 vcmo rst rstb sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 sd8 sd9 sd10 sd11 sd12 sd13 sd14 vbp vbpc vbnc vbn p1 p1b p1e p2 p2b p2e int1
 xint2 vdd vss x1p x1n x2p x2n vcmi2 vcmo rst rstb vbp vbpc vbnc vbn p1 p1b p1e p1eb p2 p2b p2e p2eb int2
 
 * feed-forward adder and flash
