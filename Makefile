@@ -42,6 +42,15 @@ dwa-sim: $(BUILD)/dwa_tb/Vdwa_tb $(BUILD)/dwa_reset.vvp
 	grep '^failures = ' $(BUILD)/dwa_tb.log
 	grep '^reset_unknowns = ' $(BUILD)/dwa_reset.log
 
+# Drawn blocks
+# The IHP PCells exist only inside the KLayout application, so the script runs
+# under klayout rather than Python.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+$(BUILD)/gds/ota1.gds: layout/ota1.py
+	$(KLAYOUT) -rd standalone=1 -r layout/ota1.py
+	test -f $@
+
 # Python tests, the cosim smoke test among them
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -53,7 +62,7 @@ test: all
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-check: test
+check: test $(BUILD)/gds/ota1.gds
 	@rm -rf $(BUILD)/check && mkdir -p $(BUILD)/check
 	@others=$$(( $(words $(CONFIGS)) - 1 )); \
 	for config in $(CONFIGS); do \

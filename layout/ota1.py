@@ -73,9 +73,6 @@ class Unit:
         pitch = finger_pitch(self.l)
         return [(self.x + 0.34 + i * pitch, self.x + 0.34 + i * pitch + self.l) for i in range(self.ng)]
 
-    def centre(self):
-        return self.x + self.width / 2
-
 
 def mos(name, kind, w, l, ng, d, g, s):
     return Unit(name, kind, w, l, ng, d, g, s)
@@ -93,7 +90,6 @@ class Block:
     def __init__(self, layout):
         self.layout = layout
         self.cell = layout.create_cell("ota1")
-        self.units = {}
         self.rows = []
         self.columns = []
         self.pins = {}
@@ -116,24 +112,21 @@ class Block:
 
     # rows
 
-    def row(self, y, units, gap=UNIT_GAP, kind="mos", well=None):
+    def row(self, y, units, gap=UNIT_GAP):
         total = sum(u.width for u in units) + gap * (len(units) - 1)
         x = snap(CENTRE - total / 2)
         for unit in units:
             unit.x, unit.y = snap(x), snap(y)
             x += unit.width + gap
-            if unit.name not in ("dummy", "ntap1", "ptap1"):
-                self.units[unit.name] = unit
         wmin = min(u.finger for u in units)
         wmax = max(u.finger for u in units)
-        row = {"y": y, "units": units, "wmin": wmin, "wmax": wmax, "kind": kind, "well": well,
-               "x1": units[0].x, "x2": units[-1].x + units[-1].width}
+        row = {"y": y, "units": units, "kind": "mos", "x1": units[0].x, "x2": units[-1].x + units[-1].width}
         half = wmin / 2
         row["bands"] = {"low": (y + 0.2, y + half - TRACK_GAP / 2),
                         "high": (y + half + TRACK_GAP / 2, y + wmin - 0.2)}
         gates = {u.g for u in units if u.g and not u.tie}
         row["gate_base"] = y + wmax + 0.9
-        row["top"] = row["gate_base"] + GATE_PITCH * max(len(gates), 0) + 0.1
+        row["top"] = row["gate_base"] + GATE_PITCH * len(gates) + 0.1
         self.rows.append(row)
         return row
 
@@ -456,7 +449,6 @@ def draw(layout):
         caps[name] = (net, x)
 
     # columns
-    units = block.units
     c = CENTRE
     mirror = lambda net_p, net_n, offset, **k: (block.column(net_p, c - offset, **k),
                                                block.column(net_n, c + offset, **k))
@@ -535,5 +527,7 @@ if globals().get("standalone"):
         for stub in stubs:
             cell.shapes(layout.layer(*METAL2_LABEL)).insert(db.DText(net, db.DTrans(stub.center())))
     os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/ota1.gds")
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write("build/gds/ota1.gds", options)
     print("ota1", cell.dbbox(), {net: [round(b.center().x, 3) for b in stubs] for net, stubs in pins.items()})

@@ -277,3 +277,7 @@ Run P1, `signoff sim signoff/sdm.toml power --corner tt` on commit 3951b9c, stop
 ## Lighter settle and comparator benches stopped at a crossing
 
 The corner crossings, rerun on the lighter block benches, stopped twice with ff devices at 1.26 V, -20 C and worst-case passives (ff_wcs_cold). The settle bench at trapezoidal steps, reltol 3e-3, 0.5 ns steps and uic stopped with 'timestep too small' at 147 ns, at node s8. The comparator bench stopped at 11.08 ns, 2.3 ns after the edge, at xclkgen.ckb, first in an outer bisection at gear and reltol 3e-3, and with the middle bisection at 1e-3 in the delay run. Run Q1 is `signoff sim` of variants of both decks from a study configuration with the crossing corners, tt and ss_hot. For the comparator, a smaller step cap or trapezoidal steps in the delay run did not help, and all 25 decisions at reltol 1e-3 ran at every crossing. For the settle bench, reltol 1e-3 or gear with 0.5 ns steps stopped at the same crossing, 0.2 ns steps with uic stopped at tt at 83 ns, and 0.2 ns steps without uic ran at the five corners tried. Both benches went back to their earlier settings, gear at 1e-3 for the comparator's decisions (the delay run keeps 3e-4) and trapezoidal steps at 1e-3 with 0.1 ns steps for the settle bench, without uic because every source now ramps from zero. The comparator then takes about 88 s a run and the settle bench about 140 s, against 62 and 60 s at the looser settings, and the settle bench reads within 0.001% of reltol 1e-4 at tt and ss_hot. Where these stops come from was not looked into beyond the nodes named. They fall at the clock generator's input buffer and at a select input, which suggests the same kind of fast edge inside a long step as the ckl and delay-chain stops above.
+
+## ota1 input pair drawn in the tail's well
+
+The first drawing of ota1 put the input pair and the tail device in one NWell tied to vdd, as the layout plan asked. LVS of the block alone found the pair's bodies on vdd and an unmatched tail net, because the schematic ties the bodies of xinp and xinn to their common source (tail), so the pair has no body effect. The pair now sits in a well of its own, tied to tail by tap rows above and below it, and its shorted dummies sit on tail as well. The tail device keeps a vdd well 3 um away. The tail net carries 0.29 pF of wiring in the extracted netlist, most of it the source tracks under the pair's rows, which only the common-mode path sees.
