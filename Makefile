@@ -26,7 +26,7 @@ $(BUILD)/gds/int1.gds $(BUILD)/gds/ota1.gds &: $(wildcard layout/*.py)
 # Extracted first integrator with its parallel fingers merged, which the
 # sign-off simulates in place of Magic's finger-by-finger netlist
 $(BUILD)/extracted/int1_merged.spice: $(BUILD)/gds/int1.gds python/merge_fingers.py $(wildcard spice/*.spice)
-	signoff extract signoff/int1.toml int1
+	signoff extract signoff/int1.toml -D merged= --out $(BUILD)/extract int1
 	$(PYTHON) python/merge_fingers.py $(BUILD)/extracted/int1.spice $@
 
 doc/int1_layout.png: $(BUILD)/gds/int1.gds layout/plot.py

@@ -1,7 +1,5 @@
 # First integrator's capacitor array: Ci1 and the DAC units of both sides
 
-import os
-
 import klayout.db as db
 
 UNIT = "7.2u"
@@ -185,25 +183,3 @@ def draw(layout):
             pins[prefix + str(index)] = [db.DBox(x - 0.2, cell_top - 1.2, x + 0.2, cell_top)]
 
     return cell, pins
-
-
-def label(layout, cell, pins):
-    text = layout.layer(*LAYERS["Metal2.label"])
-    for net, boxes in pins.items():
-        for pin in boxes:
-            cell.shapes(text).insert(db.DText(net, db.DTrans(pin.center() - db.DPoint(0, 0))))
-
-
-try:
-    standalone
-except NameError:
-    standalone = None
-
-if standalone:
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    top, pins = draw(layout)
-    label(layout, top, pins)
-    os.makedirs("build/gds", exist_ok=True)
-    layout.write("build/gds/int1_caps.gds")

@@ -152,25 +152,3 @@ def draw(layout):
     c.box("m3", 0.0, VSS_Y - 0.4, WIDTH, VSS_Y + 0.4)
     c.box("nwell", 0.3, NWELL[0], WIDTH - 0.3, NWELL[1])
     return cell, pins
-
-
-def write_standalone():
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    cell, pins = draw(layout)
-    labels = Canvas(layout, cell)
-    for net, boxes in pins.items():
-        for b in boxes:
-            labels.text("m2_text", net, b.center().x, b.center().y)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    layout.write(os.path.join(root, "build", "gds", "cmfb.gds"))
-    box = cell.dbbox()
-    print("cmfb %.2f x %.2f um, bbox %s" % (box.width(), box.height(), box))
-    for net in sorted(pins):
-        print(net, " ".join("%.2f@%s" % (b.center().x, "top" if b.top >= HEIGHT - 1e-6 else "bottom") for b in pins[net]))
-
-
-if "standalone" in globals():
-    write_standalone()

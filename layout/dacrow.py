@@ -1,6 +1,4 @@
 # DAC driver row of the first integrator, fifteen unit drivers with their input switches
-import os
-
 import klayout.db as db
 
 LAYERS = {
@@ -300,26 +298,3 @@ def draw(layout):
                 db.DBox(px - STUB_WIDTH / 2, 0.0, px + STUB_WIDTH / 2, PLATE_VIA + 0.155))
 
     return cell, pins
-
-
-def write_standalone():
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
-    cell, pins = draw(layout)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
-    path = os.path.join(root, "build", "gds", "int1_dacrow.gds")
-    labels = Canvas(layout, cell)
-    for net, boxes in pins.items():
-        for b in boxes:
-            labels.text("m2_text", net, b.center().x, b.center().y)
-    layout.write(path)
-    box = cell.dbbox()
-    print("int1_dacrow %.2f x %.2f um, bbox %s" % (box.width(), box.height(), box))
-    for net in sorted(pins):
-        print(net, " ".join("%.2f@%s" % (b.center().x, "top" if b.top >= HEIGHT - 1e-6 else "bottom") for b in pins[net]))
-
-
-if "standalone" in globals():
-    write_standalone()

@@ -1,6 +1,7 @@
 # First integrator: blocks stacked about one vertical axis, joined by channels
 #
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py
+# (make layout), or with -rd block=caps for one block alone.
 import os
 import sys
 
@@ -19,6 +20,7 @@ M4 = (50, 0)
 VIA2 = (29, 0)
 VIA3 = (49, 0)
 M3_LABEL = (30, 25)
+M2_LABEL = (10, 25)
 
 GRID = 0.005
 WIRE = 0.4
@@ -242,16 +244,39 @@ def build(layout):
     return top
 
 
+def new_layout():
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout
+
+
 def write(cell, path):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     options = db.SaveLayoutOptions()
     options.add_cell(cell.cell_index())
+    options.gds2_write_timestamps = False
     cell.layout().write(path, options)
 
 
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-int1 = build(layout)
-write(int1, "build/gds/int1.gds")
-write(layout.cell("ota1"), "build/gds/ota1.gds")
+def write_block(module):
+    # A block alone, for its own DRC and LVS, with every stub labelled. Inside
+    # int1 the blocks carry no labels, because their pin names are not int1's.
+    layout = new_layout()
+    cell, pins = module.draw(layout)
+    label = layout.layer(*M2_LABEL)
+    for net, boxes in pins.items():
+        for b in boxes:
+            cell.shapes(label).insert(db.DText(net, db.DTrans(b.center() - db.DPoint())))
+    write(cell, f"build/gds/{cell.name}.gds")
+
+
+BLOCKS = {"caps": caps, "cmfb": cmfb, "dacrow": dacrow, "ota1": ota1, "switches": switches}
+
+# klayout -rd block=NAME writes that block alone
+if globals().get("block"):
+    write_block(BLOCKS[block])
+else:
+    layout = new_layout()
+    write(build(layout), "build/gds/int1.gds")
+    write_block(ota1)

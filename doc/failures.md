@@ -283,3 +283,7 @@ The corner crossings, rerun on the lighter block benches, stopped twice with ff 
 The first int1_caps (commit 9e95ef5) put one net in each row of eight, in the order sump, topn, topp, sumn, sumn, topp, topn, sump from the top. Both sump rows then lay against the dummy ring and both sumn rows against each other in the middle, so the two sides saw different neighbours. Run CA1 is `signoff extract` of that array from a study configuration of the array alone. It read sump 41.1 fF and sumn 34.8 fF of wiring in all, with 10.2 fF and 2.9 fF of it to vss, and outp 97.2 fF against outn 73.3 fF, most of the difference being outp's Metal5 beside the ring's Metal5 at 0.24 um.
 
 Rows of one net cannot fix this, because in a pattern mirrored about the centre line the P and N rows always sit at different distances from the ring. The array now splits every row at the channel: the upper half holds the P side on the left and the N side on the right, and the lower half the reverse. The two sides are then mirror images of each other, and each DAC row lies between a Ci row and a DAC row of its own net. Run CA2, the same extraction of that array at a row pitch of 8.64 um, read topp and topn 35.1 fF, sump 41.9 fF and sumn 41.5 fF, and outp and outn 85.8 and 85.5 fF. Run CA3 spread the rows to 9.64 um and took the outputs to 54.4 fF each with little change elsewhere.
+
+## ota1 input pair drawn in the tail's well
+
+The first drawing of ota1 put the input pair and the tail device in one NWell tied to vdd, as the layout plan asked. LVS of the block alone found the pair's bodies on vdd and an unmatched tail net, because the schematic ties the bodies of xinp and xinn to their common source (tail), so the pair has no body effect. The pair now sits in a well of its own, tied to tail by tap rows above and below it, and its shorted dummies sit on tail as well. The tail device keeps a vdd well 3 um away. The tail net carries 0.29 pF of wiring in the extracted netlist, most of it the source tracks under the pair's rows, which only the common-mode path sees.
