@@ -280,4 +280,4 @@ The corner crossings, rerun on the lighter block benches, stopped twice with ff 
 
 ## ota1 input pair drawn in the tail's well
 
-The first drawing of ota1 put the input pair and the tail device in one NWell tied to vdd, as the layout plan asked. LVS of the block alone found the pair's bodies on vdd and an unmatched tail net, because the schematic ties the bodies of xinp and xinn to their common source (tail), so the pair has no body effect. The pair now sits in a well of its own, tied to tail by tap rows above and below it, and its shorted dummies sit on tail as well. The tail device keeps a vdd well 3 um away. The tail net carries 0.29 pF of wiring in the extracted netlist, most of it the source tracks under the pair's rows, which only the common-mode path sees.
+The first drawing of ota1 put the input pair and the tail device in one NWell tied to vdd, as the layout plan asked. LVS of the block alone found the pair's bodies on vdd and an unmatched tail net, because the schematic ties the bodies of xinp and xinn to their common source (tail), so the pair has no body effect. The pair now sits in a well of its own, tied to tail by tap rows above and below it, and its shorted dummies sit on tail as well. The tail device keeps a vdd well 3 um away. The tail net carries 0.29 pF of wiring in the extracted netlist of run R1 (`signoff run signoff/ota1.toml` on the drawing of commit 903ed21), most of it the source tracks under the pair's rows, which only the common-mode path sees.
