@@ -16,18 +16,18 @@ all: $(BUILD)/dwa_cosim.so layout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: $(BUILD)/gds/int1.gds $(BUILD)/gds/ota1.gds $(BUILD)/extracted/int1_merged.spice
+layout: $(BUILD)/extracted/int1_merged.spice $(BUILD)/extracted/ota1_merged.spice
 
 $(BUILD)/gds/int1.gds $(BUILD)/gds/ota1.gds &: $(wildcard layout/*.py)
 	mkdir -p $(BUILD) && rm -f $(BUILD)/gds/int1.gds $(BUILD)/gds/ota1.gds
 	klayout -zz -r layout/int1.py >$(BUILD)/layout.log 2>&1 || { cat $(BUILD)/layout.log; exit 1; }
 	test -f $(BUILD)/gds/int1.gds -a -f $(BUILD)/gds/ota1.gds || { cat $(BUILD)/layout.log; echo "layout/int1.py wrote no GDS" >&2; exit 1; }
 
-# Extracted first integrator with its parallel fingers merged, which the
-# sign-off simulates in place of Magic's finger-by-finger netlist
-$(BUILD)/extracted/int1_merged.spice: $(BUILD)/gds/int1.gds python/merge_fingers.py $(wildcard spice/*.spice)
-	signoff extract signoff/int1.toml -D merged= --out $(BUILD)/extract int1
-	$(PYTHON) python/merge_fingers.py $(BUILD)/extracted/int1.spice $@
+# Extracted blocks with their parallel fingers merged, which the sign-off
+# simulates in place of Magic's finger-by-finger netlists
+$(BUILD)/extracted/%_merged.spice: $(BUILD)/gds/%.gds python/merge_fingers.py $(wildcard spice/*.spice)
+	signoff extract signoff/$*.toml -D merged= --out $(BUILD)/extract/$* $*
+	$(PYTHON) python/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
 doc/int1_layout.png: $(BUILD)/gds/int1.gds layout/plot.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/plot.py
