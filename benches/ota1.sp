@@ -8,8 +8,9 @@ First OTA in its own integrator: gain, offset, loop phase margins
 * 0.06 dB, the p1 phase margin by at most 0.03 deg and the offset by at most
 * 2.3 uV (1.2 uV in three mismatch samples at tt). The p2 margin rose by 0.15
 * to 0.27 deg, because the adder branch now resets on p1r as in the adder
-* (0.21 deg at tt at reltol 1e-4). Every operating point of this bench ends in
-* gmin stepping, so noopiter skips the plain Newton attempt.
+* (0.21 deg at tt at reltol 1e-4). On the drawn ota1 the gain moved by 0.08 dB
+* at ss_hot in wide mode and by 0.02 dB or less at tt. Every operating point of
+* this bench ends in gmin stepping, so noopiter skips the plain Newton attempt.
 .option method=gear reltol=3e-3 noopiter
 
 .param narrow=0

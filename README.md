@@ -59,6 +59,20 @@ The block benches were also run at five corner crossings outside CI (doc/crossin
 
 Every open item is listed in signoff/pending with its reason, and doc/runtime.md gives the run times. Run J took 34 minutes of wall time and 252 CPU-minutes, which a 2-core machine could not hold within CI's two hours.
 
+## Layout
+
+The first integrator (int1) is drawn with klayout.db and the PDK's PCells by layout/int1.py, which `make` runs. It holds ota1, its CMFB, the top-plate and reset switches, Ci1 and the 15-unit DAC of both sides with its drivers and input switches, in 203 x 283 um (57,600 um²). ota1 alone is 100 x 125 um (12,500 um²).
+
+![int1 as drawn](doc/int1_layout.png)
+
+The capacitor array sits in the middle, with the DAC driver row above it and ota1 below it, so the summing nodes run straight down a channel at the array's centre into the OTA's inputs. The integrator switches sit left of ota1 and the CMFB right of it. Each block is a short script of its own (layout/caps.py, dacrow.py, switches.py, cmfb.py and ota1.py), and int1.py joins them through channels of Metal3 tracks, with Metal2 rising from the row below and Metal4 dropping from the row above, so that no two drops can cross. Nets that several channels need (the supplies and the p1 and p2 clocks) meet on Metal4 trunks at the left edge. `klayout -zz -rd block=caps -r layout/int1.py` writes one block alone for its own DRC and LVS.
+
+- The array holds the 30 Ci1 units and the 30 DAC units in 8 rows of 8, four of them dummies, inside a ring of dummies. Every row is split at the central channel, the P side on the left in the upper half and on the right in the lower half, so P and N are mirror images and share one centroid. The rows run Ci, DAC, DAC, Ci from each edge to the middle, so every DAC row lies between a Ci row and a DAC row of its own net.
+- The input pair of ota1 is two rows of ABBA units with shorted dummies at the ends, in a well of its own on the tail node, because the schematic ties the pair's bodies to its sources. Every other pair is mirrored about the OTA's centre line.
+- The DAC row repeats one slice of a unit's drivers and its two input switches fifteen times on continuous rails, so every unit sees the same drive and the same input path.
+
+Magic extracts capacitance only. On the summing nodes the drawn int1 adds 146 fF of wiring each, against the 15 fF that the schematic estimated, and the two sides differ by 0.2 fF. Of that, about 83 fF is the gate wiring of ota1's input pair, and about 40 fF lies in the array (16 fF of it to the output beside Ci1). Only 15 fF of the total goes to ground. The top plates carry 57 fF each and the outputs 150 and 143 fF. Every whole-modulator bench and the noise and settle benches simulate this extracted int1, with the ota1 inside it, and the ota1 bench simulates the extracted ota1 alone. Both netlists have their parallel fingers merged (python/merge_fingers.py), which gives the same figures at about half the cost (failure notes).
+
 ## Commands
 
 The main job, the whole modulator on transistors converting a -3 dBFS sine at the typical corner, and its SNDR:
@@ -94,9 +108,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | Folder | Content |
 |---|---|
 | spice/ | one hand-written subcircuit per block |
+| layout/ | the klayout.db scripts that draw int1 and its blocks, and the script that draws doc/int1_layout.png from the GDS |
 | rtl/ | DWA pointer logic and its d_cosim wrapper |
 | benches/ | ngspice decks that signoff runs |
-| python/ | SNDR and whole-modulator measurements |
+| python/ | SNDR and whole-modulator measurements, and the finger merge of extracted netlists |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | Python tests, the DWA testbenches, the cosim smoke test and the planted faults |
 | doc/ | design review, failures, run times, corner crossings and the datasheet |

@@ -286,4 +286,10 @@ Rows of one net cannot fix this, because in a pattern mirrored about the centre 
 
 ## ota1 input pair drawn in the tail's well
 
-The first drawing of ota1 put the input pair and the tail device in one NWell tied to vdd, as the layout plan asked. LVS of the block alone found the pair's bodies on vdd and an unmatched tail net, because the schematic ties the bodies of xinp and xinn to their common source (tail), so the pair has no body effect. The pair now sits in a well of its own, tied to tail by tap rows above and below it, and its shorted dummies sit on tail as well. The tail device keeps a vdd well 3 um away. The tail net carries 0.29 pF of wiring in the extracted netlist of run R1 (`signoff run signoff/ota1.toml` on the drawing of commit 903ed21), most of it the source tracks under the pair's rows, which only the common-mode path sees.
+The first drawing of ota1 put the input pair and the tail device in one NWell tied to vdd. LVS of the block alone found the pair's bodies on vdd and an unmatched tail net, because the schematic ties the bodies of xinp and xinn to their common source (tail), so the pair has no body effect. The pair now sits in a well of its own, tied to tail by tap rows above and below it, and its shorted dummies sit on tail as well. The tail device keeps a vdd well 3 um away. The tail net carries 0.29 pF of wiring in the extracted netlist of run O6 (`signoff run signoff/ota1.toml` on the drawing of commit 903ed21), most of it the source tracks under the pair's rows, which only the common-mode path sees.
+
+## Magic's finger-by-finger netlist doubled the cost of the loop benches
+
+Magic extracts each finger of a multi-finger device as a device of its own, so the extracted int1 holds 797 MOS devices where the schematic holds 327, and the 80-finger input pair alone becomes 160. Run C2, a 425 ns cut of loop_dc at tt through a study configuration that gives int1 its layout, took 230 s of analysis against 129 s on the schematic (run C1) for the same 23,000 iterations. The circuit grew from 3,727 to 5,375 equations, and the matrix load, which is the device evaluation, from 110 to 194 s. loop_dc would then have taken about 50 minutes a corner in CI.
+
+Fingers that share all four nets and every size are one device with m fingers, exactly, because the kit's model passes m to the device as its multiplier and scales the mismatch with it. python/merge_fingers.py merges them in Magic's netlist, with drain and source exchanged where that makes two fingers equal, and the sign-off simulates the merged netlist through the cell's extracted key. int1 then holds 284 devices. Run C3, the same cut on the merged netlist, took 139 s for 23,340 iterations and 3,836 equations. Run N2, the noise bench at tt on the merged netlist, read 26.269 uV as on Magic's own netlist (run N1). ota1 alone goes from 548 fingers to 47 devices, and its bench reads its lowest gain, 57.47 dB at ss_hot, as on Magic's netlist (57.46 dB, run O1).

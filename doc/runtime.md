@@ -189,10 +189,32 @@ Run F, the clean-clone run of commit 407a707 on an earlier machine, is kept belo
 | noise, tgate, dwa_sim | 9 | about 2 | about 1 |
 | sum | | about 560 | about 550 |
 
+## Drawn blocks
+
+Once int1 is drawn, every whole-modulator bench simulates its extracted netlist. Magic gives one device a finger, which nearly doubled the cost of a clock, so the sign-off simulates a netlist with the equal fingers merged (failure notes). The cuts below are 425 ns of loop_dc at tt through a study configuration, one ngspice run each, two at a time, counted with `rusage all`.
+
+| Run | int1 | Equations | Iterations | Analysis time | Matrix load |
+|---|---|---|---|---|---|
+| C1 | schematic | 3,727 | 23,044 | 129 s | 110 s |
+| C2 | Magic's netlist, finger by finger | 5,375 | 23,087 | 230 s | 194 s |
+| C3 | the same with equal fingers merged | 3,836 | 23,340 | 139 s | 116 s |
+
+The ota1 bench ran 2.5 to 3 times slower on Magic's netlist of ota1 than on the schematic (70 to 101 s a run against 28 to 40 s, run O4), and the merged netlist takes it back near the schematic's cost. The two analog configurations, int1 and ota1, run beside sdm in `make check` on one core each. Their DRC takes 15 to 30 s alone and up to about 3 minutes beside the loop benches.
+
 ## Runs of this stage
 
 | Run | What was run |
 |---|---|
+| C1 to C3 | 425 ns cuts of loop_dc at tt on the int1 schematic, on Magic's netlist of the drawn int1 and on that netlist with its fingers merged, on the blocks and schematics of commit 729b3bb, C1 and C2 before that commit added the merge |
+| N1, N2 | `signoff sim signoff/sdm.toml noise --corner tt` on Magic's netlist of int1 and on the merged one |
+| L1, L2 | `signoff sim signoff/sdm.toml settle` at tt on Magic's netlist of int1, and at the four corners on the merged one |
+| O1, O2 | `signoff sim signoff/sdm.toml ota1` at the four corners in both modes on Magic's netlist of ota1, and the same with `--schematic` |
+| O3 | the ota1 bench with `--schematic --samples 10` at tt |
+| O4 | the run decks of O1 and O2 again in plain ngspice under /usr/bin/time, two at a time |
+| O5 | the run decks of O1 at reltol 1e-4 at tt in both modes and at ss_hot in wide mode |
+| O6, O7 | `signoff run signoff/ota1.toml` on Magic's netlist and on the merged one, both SIGNOFF PASS with the planted layout fault caught |
+| I1 | `signoff run signoff/int1.toml` on Magic's netlist, SIGNOFF PASS |
+| CA1 to CA4 | `signoff extract` of the capacitor array alone from a study configuration, for each row order and pitch tried |
 | G | `.ci/run` in a clean clone of commit 9e85c5a, empty HOME (settle and comparator at their lighter settings) |
 | J | `.ci/run` in a clean clone of commit dabe36f, empty HOME |
 | J2 | `.ci/run` in a clean clone of commit b10e136, empty HOME |
