@@ -33,7 +33,6 @@ COLUMN_X, COLUMN_PITCH = 4.0, 1.8     # from X0, P side
 # a strip, b strip and clock of each P-side column, mirrored on the N side
 COLUMNS = [("vcmo", "rt", "p2"), ("rt", "out", "p1"), ("cmfb", "rb", "p1"), ("rb", "vbn", "p2")]
 
-STUB_WIDTH = 0.4
 
 
 def mirror(x, side):
@@ -45,10 +44,6 @@ def draw(layout):
     cell = layout.create_cell("cmfb")
     c = Canvas(layout, cell)
     pins = {}
-
-    def stub(net, x, y1, y2):
-        c.box("m2", x - STUB_WIDTH / 2, y1, x + STUB_WIDTH / 2, y2)
-        pins.setdefault(net, []).append(db.DBox(x - STUB_WIDTH / 2, y1, x + STUB_WIDTH / 2, y2))
 
     def via2(x, y):
         c.box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -110,7 +105,7 @@ def draw(layout):
         c.box("tm1", out_x - 0.82, LEAD_BELOW, out_x + 0.82, CAP_Y + 1.0)
         c.place(top_stack, out_x, LEAD_ABOVE)
         c.box("tm1", out_x - 0.82, CAP_Y + 6.0, out_x + 0.82, LEAD_ABOVE)
-        stub("out" + side, out_x, LEAD_ABOVE, HEIGHT)
+        c.stub(pins, "out" + side, out_x, LEAD_ABOVE, HEIGHT)
 
         # ties at the outer ends
         nx = mirror(X0 + 2.15, side)
@@ -131,18 +126,18 @@ def draw(layout):
     c.place(plate_stack, MIDDLE, CAP_Y + CAP / 2)
     via2(MIDDLE, TRACKS["cmfb"])
     c.box("m2", MIDDLE - 0.1, TRACKS["cmfb"] - 0.15, MIDDLE + 0.1, HEIGHT - 2.0)
-    stub("cmfb", MIDDLE, HEIGHT - 2.0, HEIGHT)
+    c.stub(pins, "cmfb", MIDDLE, HEIGHT - 2.0, HEIGHT)
 
     # bottom pins: clocks and supplies
     for k, net in enumerate(["p1b", "p2b", "vdd"]):
         x = 0.8 + 1.2 * k
         y = PADS.get(net, VDD_Y)
-        stub(net, x, 0.0, y + 0.15)
+        c.stub(pins, net, x, 0.0, y + 0.15)
         via2(x, y)
     for k, net in enumerate(["vbn", "p1", "vss", "p2", "vcmo"]):
         x = X0 + 14.1 + 1.2 * k
         y = TRACKS.get(net) or PADS.get(net) or VSS_Y
-        stub(net, x, 0.0, y + 0.15)
+        c.stub(pins, net, x, 0.0, y + 0.15)
         via2(x, y)
 
     # rails and well

@@ -58,6 +58,11 @@ class Canvas:
         index = self.layout.layer(*LAYERS[layer])
         self.cell.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
 
+    def stub(self, pins, net, x, y1, y2):
+        """A pin stub on Metal2, recorded in pins."""
+        self.box("m2", x - STUB_WIDTH / 2, y1, x + STUB_WIDTH / 2, y2)
+        pins.setdefault(net, []).append(db.DBox(x - STUB_WIDTH / 2, min(y1, y2), x + STUB_WIDTH / 2, max(y1, y2)))
+
     def place(self, child, x, y, mirror=False):
         trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
         self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
@@ -255,16 +260,12 @@ def draw(layout):
     c = Canvas(layout, cell)
     pins = {}
 
-    def stub(net, x, y1, y2):
-        c.box("m2", x - STUB_WIDTH / 2, y1, x + STUB_WIDTH / 2, y2)
-        pins.setdefault(net, []).append(db.DBox(x - STUB_WIDTH / 2, min(y1, y2), x + STUB_WIDTH / 2, max(y1, y2)))
-
     def channel(x0, position):
         nets = channel_nets(position)
         for k, net in enumerate(nets):
             x = x0 + STUB_PITCH / 2 + k * STUB_PITCH
             y_rail = RAILS[net][0]
-            stub(net, x, y_rail - 0.15, HEIGHT)
+            c.stub(pins, net, x, y_rail - 0.15, HEIGHT)
             c.box("via2", x - 0.095, y_rail - 0.095, x + 0.095, y_rail + 0.095)
         return x0 + len(nets) * STUB_PITCH
 
