@@ -20,34 +20,34 @@ The input is sampled on the DAC's own units. In p1 the bottom plates of units 0 
 
 ## Results
 
-Every figure is on the transistor schematic, nothing is drawn or extracted yet, and the real-number model is not built yet. Run J is `.ci/run` in a clean clone of commit dabe36f on an 8-core machine with an empty HOME. It ended SIGNOFF OPEN with 17 of 23 spec items met and every failure on the open list (the model rows, model_agreement and the DWA flow rows), and the planted fault was caught. doc/runtime.md lists the other runs of this stage. Runs C, D and F are the clean-clone and single-bench runs of earlier stages (commits 1f720bb, 85870e6 and 407a707), named where a figure is compared with them.
+The first integrator and its OTA are now drawn, and their own configurations sign them off on the extracted netlists (signoff/int1.toml and signoff/ota1.toml, both SIGNOFF PASS in run E1). Run E1 is `.ci/run` in a clean clone of commit 50ff344 on an 8-core machine with an empty HOME. In that commit the whole modulator also ran on the extracted int1, and it missed cm_loops (26.3 mV at ss_hot against 25 mV) and stopped twice in loop_mid, so the modulator's benches run on the int1 schematic with its estimated wire loads again, and the whole-modulator figures below are still those of run J (commit dabe36f). The circuits of those benches are the same as in run J. The failure notes give the cause as far as it was traced. The ota1 rows come from the extracted ota1 and the noise row from the extracted int1 (run E1). Runs C, D and F are the clean-clone and single-bench runs of earlier stages (commits 1f720bb, 85870e6 and 407a707), named where a figure is compared with them.
 
 The design targets are the margins that the schematic should keep before the first integrator is drawn. They are not rows.
 
-| Figure | Limit | Target | Result | Worst corner | Margin to limit | Run |
+| Figure | Limit | Target | Result | Worst corner | Margin to limit | Source, run |
 |---|---|---|---|---|---|---|
-| SNDR, -3 dBFS sine, wide mode, tt | >= 60 dB | | 70.5 dB (x1 and x2 peaks 0.119 V and 0.103 V) | tt only | 10.5 dB | J |
-| Mean output error at half-scale DC over 256 clocks | <= 0.02 FS | | 0.00056 FS | ss_hot, ff_hot | 0.019 FS | J |
-| Integrator output common mode against vcmo | <= 25 mV | | 13.2 mV | ff_hot | 11.8 mV | J |
-| Mean output error at 3/7 V DC over 64 clocks (own row dc_midlevel) | <= 0.02 FS | | 0.0000 FS | every corner | 0.02 FS | J |
-| Power, wide mode, tt | <= 4 mW | 3.2 mW | 2.96 mW | tt only | 1.04 mW | J |
-| Power, narrow mode, tt | <= 1.2 mW | 0.96 mW | 0.94 mW | tt only | 0.26 mW | J |
-| First integrator settling error at 7 ns, half-scale step | <= 1% | 0.7% | 0.32% | ss_hot | 0.68 | J |
-| In-band noise, narrow mode, input referred (estimate) | <= 50 uV | 40 uV | 29.6 uV | ff_hot | 20.4 uV | J |
-| ota1 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 57.7 dB | ss_hot, wide | 7.7 dB | J |
-| ota2 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 55.7 dB | ss_cold, narrow | 5.7 dB | J |
-| ota1 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 73.2 deg | tt and ff_hot, narrow | 13.2 deg | J |
-| ota2 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 67.0 deg | ff_hot, narrow | 7.0 deg | J |
-| Input path, fourteen unit switches in parallel, over the rail | <= 500 ohm | | 377 ohm | ss_cold | 123 ohm | J |
-| Flash threshold scale (read to within 0.82%), no wrong codes | 0.9 to 1.1 | | 0.941 to 1.039 | ss_hot | 0.041 | J |
-| Comparator decision on a quarter level | 1 ns (goal) | | 0.95 ns | ss_cold | 0.05 ns | J |
-| Largest x1 or x2 after rst_n is released late in p1 or mid p2, 12 clocks after power-up (own row) | <= 0.4 V | | 0.28 V (settled states at the clock edges 0.26 V) | ss_hot | 0.12 V | J |
-| DWA bench failures, reset unknowns | 0, 0 | | 0, 0 | RTL | | J |
-| ota1 input offset, 10 samples at tt | stretch | | 0.81 mV sigma | tt | | J |
-| Comparator offset at the sum node, 10 samples at tt | stretch | 6.0 mV (a quarter level) | 7.2 mV sigma | tt | over the budget | J |
+| SNDR, -3 dBFS sine, wide mode, tt | >= 60 dB | | 70.5 dB (x1 and x2 peaks 0.119 V and 0.103 V) | tt only | 10.5 dB | schematic, J |
+| Mean output error at half-scale DC over 256 clocks | <= 0.02 FS | | 0.00056 FS | ss_hot, ff_hot | 0.019 FS | schematic, J |
+| Integrator output common mode against vcmo | <= 25 mV | | 13.2 mV | ff_hot | 11.8 mV | schematic, J |
+| Mean output error at 3/7 V DC over 64 clocks (own row dc_midlevel) | <= 0.02 FS | | 0.0000 FS | every corner | 0.02 FS | schematic, J |
+| Power, wide mode, tt | <= 4 mW | 3.2 mW | 2.96 mW | tt only | 1.04 mW | schematic, J |
+| Power, narrow mode, tt | <= 1.2 mW | 0.96 mW | 0.94 mW | tt only | 0.26 mW | schematic, J |
+| First integrator settling error at 7 ns, half-scale step | <= 1% | 0.7% | 0.32% (extracted: 0.27%) | ss_hot | 0.68 | schematic, J (extracted, L2) |
+| In-band noise, narrow mode, input referred (estimate) | <= 50 uV | 40 uV | 29.6 uV | ff_hot | 20.4 uV | extracted int1, E1 (schematic 29.6 uV, J) |
+| ota1 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 57.5 dB | ss_hot, wide | 7.5 dB | extracted ota1, E1 |
+| ota2 lowest DC gain over +-0.4 V, both modes | >= 50 dB | 53 dB | 55.7 dB | ss_cold, narrow | 5.7 dB | schematic, J |
+| ota1 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 69.0 deg | tt, narrow | 9.0 deg | extracted ota1, E1 |
+| ota2 phase margin, p1 and p2 networks, both modes | >= 60 deg | 65 deg | 67.0 deg | ff_hot, narrow | 7.0 deg | schematic, J |
+| Input path, fourteen unit switches in parallel, over the rail | <= 500 ohm | | 377 ohm | ss_cold | 123 ohm | schematic, J |
+| Flash threshold scale (read to within 0.82%), no wrong codes | 0.9 to 1.1 | | 0.941 to 1.039 | ss_hot | 0.041 | schematic, J |
+| Comparator decision on a quarter level | 1 ns (goal) | | 0.95 ns | ss_cold | 0.05 ns | schematic, J |
+| Largest x1 or x2 after rst_n is released late in p1 or mid p2, 12 clocks after power-up (own row) | <= 0.4 V | | 0.28 V (settled states at the clock edges 0.26 V) | ss_hot | 0.12 V | schematic, J |
+| DWA bench failures, reset unknowns | 0, 0 | | 0, 0 | RTL | | RTL, J |
+| ota1 input offset, 10 samples at tt | stretch | | 0.64 mV sigma | tt | | extracted ota1, E1 |
+| Comparator offset at the sum node, 10 samples at tt | stretch | 6.0 mV (a quarter level) | 7.2 mV sigma | tt | over the budget | schematic, J |
 | Wide-mode peak SNDR, narrow-mode dynamic range | >= 62 dB, >= 76 dB | | not measured | | model, not built | |
 
-A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV, and the comparator sigma of 7.2 mV is over it. The ten samples of run J trip between -12.5 and +8.4 mV, and six of them lie within 6.5 mV. The preamplifier has a gain of only about 1.0, so it does not reduce the latch offset. In an earlier draw, a sample at 18.4 mV split into about 10 mV from the latch and 8.5 mV from the input pairs (failure notes). Mismatch sample 4 also puts comparators 0 and 1, and 13 and 14, out of order, which the bench counts as two wrong codes of that sample, and the ten samples read threshold scales of 0.941 to 1.064. The offset row judges only the middle comparator, so the outer comparators' spread has no sigma yet. The threshold scale is the mean spacing of the two outer thresholds, each bisected to a bracket of about 0.11 levels, which leaves the figure within 0.82% of the true scale. The ota1 offset is the sigma of the ten signed offsets.
+A level is 23.9 mV at the comparators, so the plan's budget of a quarter level is 6.0 mV, and the comparator sigma of 7.2 mV is over it. The ten samples of run J trip between -12.5 and +8.4 mV, and six of them lie within 6.5 mV. The preamplifier has a gain of only about 1.0, so it does not reduce the latch offset. In an earlier draw, a sample at 18.4 mV split into about 10 mV from the latch and 8.5 mV from the input pairs (failure notes). Mismatch sample 4 also puts comparators 0 and 1, and 13 and 14, out of order, which the bench counts as two wrong codes of that sample, and the ten samples read threshold scales of 0.941 to 1.064. The offset row judges only the middle comparator, so the outer comparators' spread has no sigma yet. The threshold scale is the mean spacing of the two outer thresholds, each bisected to a bracket of about 0.11 levels, which leaves the figure within 0.82% of the true scale. The ota1 offset is the sigma of the ten signed offsets, 0.81 mV on the schematic in run J.
 
 The -3 dBFS sine read 70.5 dB in run J, 63.7 dB in run F and 72.5 dB in run D, and these are one result. A 256-clock record leaves about four noise bins in band, mostly at the band edge. On the exact stimulus of loop_sine (280 clocks, the tone in bin 3, 24 clocks dropped, Hann window) the ideal loop reads 61.3 to 79.5 dB, with a median of 68.8 dB and a tenth percentile of 65.0 dB, over 200 draws of a 1% offset and small start states (equation runs of the design review, R31). A swing of 9 dB between two commits is therefore no finding, and a real loss of a few dB can hide in it too. The sine row shows that the whole circuit converts on transistors. The SNDR itself rests on the model, which will run the same input from the same state beside the transistor record, code for code. If the row ever misses on scatter alone, the answer is a longer record (`make loop-long`, 544 clocks, not run yet) or a steadier estimator, never a lower limit.
 
@@ -71,7 +71,7 @@ The capacitor array sits in the middle, with the DAC driver row above it and ota
 - The input pair of ota1 is two rows of ABBA units with shorted dummies at the ends, in a well of its own on the tail node, because the schematic ties the pair's bodies to its sources. Every other pair is mirrored about the OTA's centre line.
 - The DAC row repeats one slice of a unit's drivers and its two input switches fifteen times on continuous rails, so every unit sees the same drive and the same input path.
 
-Magic extracts capacitance only. On the summing nodes the drawn int1 adds 146 fF of wiring each, against the 15 fF that the schematic estimated, and the two sides differ by 0.2 fF. Of that, about 83 fF is the gate wiring of ota1's input pair, and about 40 fF lies in the array (16 fF of it to the output beside Ci1). Only 15 fF of the total goes to ground. The top plates carry 57 fF each and the outputs 150 and 143 fF. Every whole-modulator bench and the noise and settle benches simulate this extracted int1, with the ota1 inside it, and the ota1 bench simulates the extracted ota1 alone. Both netlists have their parallel fingers merged (python/merge_fingers.py), which gives the same figures at about half the cost (failure notes).
+Magic extracts capacitance only. On the summing nodes the drawn int1 adds 146 fF of wiring each, against the 15 fF that the schematic estimated, and the two sides differ by 0.2 fF. Of that, about 83 fF is the gate wiring of ota1's input pair, and about 40 fF lies in the array (16 fF of it to the output beside Ci1). Only 15 fF of the total goes to ground. The top plates carry 57 fF each and the outputs 150 and 143 fF. signoff/int1.toml simulates the noise bench on this extracted int1, and the sdm configuration simulates the ota1 bench on the extracted ota1 alone. Both netlists have their parallel fingers merged (python/merge_fingers.py), which gives the same figures at about half the cost (failure notes). The whole modulator on the extracted int1 kept the integrator's output common mode 24 to 26 mV above its target at every corner, against 4 to 13 mV on the schematic, so it stays on the schematic until that is mended (signoff/pending).
 
 ## Commands
 
@@ -86,6 +86,8 @@ The tests build everything, run the Python tests and then run `signoff run` on e
 ```
 make check
 ```
+
+`make layout` draws int1 and ota1 into build/gds and writes their merged extracted netlists into build/extracted, and `make doc/int1_layout.png` redraws the picture above.
 
 The project needs `signoff`, the sign-off command installed on the design machines. It judges every figure against the specification's limits over the corners. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list in signoff/pending, which CI prints.
 

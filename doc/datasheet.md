@@ -20,7 +20,7 @@ Narrow mode keeps a quarter of the bias bank on. Its OTA currents were read from
 
 ## Parameters
 
-Each figure names where it comes from: the transistor schematic (no layout is drawn yet) or the model (not built yet), and the run that made it. Run J is `.ci/run` in a clean clone of commit dabe36f, which runs every bench below at every corner that its row names. Typical values are at tt, wide mode where the mode is not fixed.
+Each figure names where it comes from: the transistor schematic, the extracted layout of the first integrator or its OTA, or the model (not built yet), and the run that made it. Run J is `.ci/run` in a clean clone of commit dabe36f, which runs every bench below at every corner that its row names. Run E1 is the same on commit 50ff344, where the ota1 bench ran on the extracted ota1 and signoff/int1.toml ran the noise bench on the extracted int1. Typical values are at tt, wide mode where the mode is not fixed.
 
 | Parameter | Min | Typ | Max | Limit | Source and run |
 |---|---|---|---|---|---|
@@ -29,13 +29,13 @@ Each figure names where it comes from: the transistor schematic (no layout is dr
 | SNDR, -3 dBFS sine at 750 kHz, wide mode, 256-clock record | | 70.5 dB | | >= 60 dB | transistors with the DWA in d_cosim, run J, tt (the record's scatter is several dB, README) |
 | Peak SNDR, wide mode, 2 MHz | | | | >= 62 dB | model, not built yet |
 | Dynamic range, narrow mode, 200 kHz | | | | >= 76 dB | model, not built yet |
-| Input-referred noise, narrow mode, 200 kHz (estimate) | 23.6 uV | 26.3 uV | 29.6 uV | <= 50 uV | schematic, run J, all corners |
-| First integrator error 7 ns after a half-scale step, wide mode | 0.09% | 0.13% | 0.32% | <= 1% | schematic, run J, all corners |
-| ota1 DC gain, lowest over +-0.4 V output, both modes | 57.7 dB | 60.0 dB | 63.9 dB | >= 50 dB | schematic, run J, all corners |
+| Input-referred noise, narrow mode, 200 kHz (estimate) | 23.4 uV | 26.3 uV | 29.6 uV | <= 50 uV | extracted int1, run E1, all corners |
+| First integrator error 7 ns after a half-scale step, wide mode | 0.09% | 0.13% | 0.32% | <= 1% | schematic, run J, all corners (0.27% at worst on the extracted int1, run L2) |
+| ota1 DC gain, lowest over +-0.4 V output, both modes | 57.5 dB | 59.5 dB | 63.5 dB | >= 50 dB | extracted ota1, run E1, all corners |
 | ota2 DC gain, lowest over +-0.4 V output, both modes | 55.7 dB | 61.7 dB | 64.1 dB | >= 50 dB | schematic, run J, all corners |
-| ota1 phase margin, p1 and p2 networks, both modes | 73.2 deg | 75.2 deg | 86.0 deg | >= 60 deg | schematic, run J, all corners |
+| ota1 phase margin, p1 and p2 networks, both modes | 69.0 deg | 71.6 deg | 83.4 deg | >= 60 deg | extracted ota1, run E1, all corners |
 | ota2 phase margin, p1 and p2 networks, both modes | 67.0 deg | 72.5 deg | 88.0 deg | >= 60 deg | schematic, run J, all corners |
-| ota1 input offset, untrimmed, sigma of 10 samples | | 0.81 mV | | reported | schematic, run J, tt |
+| ota1 input offset, untrimmed, sigma of 10 samples | | 0.64 mV | | reported | extracted ota1, run E1, tt |
 | Input path (fourteen unit switches) over 0 to vdd | 121 ohm | 180 ohm | 377 ohm | <= 500 ohm | schematic, run J, all corners |
 | Flash threshold scale, read to within 0.82% | 0.941 | 0.990 | 1.039 | 0.9 to 1.1 | schematic, run J, all corners |
 | Comparator decision time on a quarter level | 0.40 ns | 0.59 ns | 0.95 ns | | schematic, run J, all corners |

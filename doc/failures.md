@@ -293,3 +293,9 @@ The first drawing of ota1 put the input pair and the tail device in one NWell ti
 Magic extracts each finger of a multi-finger device as a device of its own, so the extracted int1 holds 797 MOS devices where the schematic holds 327, and the 80-finger input pair alone becomes 160. Run C2, a 425 ns cut of loop_dc at tt through a study configuration that gives int1 its layout, took 230 s of analysis against 129 s on the schematic (run C1) for the same 23,000 iterations. The circuit grew from 3,727 to 5,375 equations, and the matrix load, which is the device evaluation, from 110 to 194 s. loop_dc would then have taken about 50 minutes a corner in CI.
 
 Fingers that share all four nets and every size are one device with m fingers, exactly, because the kit's model passes m to the device as its multiplier and scales the mismatch with it. python/merge_fingers.py merges them in Magic's netlist, with drain and source exchanged where that makes two fingers equal, and the sign-off simulates the merged netlist through the cell's extracted key. int1 then holds 284 devices. Run C3, the same cut on the merged netlist, took 139 s for 23,340 iterations and 3,836 equations. Run N2, the noise bench at tt on the merged netlist, read 26.269 uV as on Magic's own netlist (run N1). ota1 alone goes from 548 fingers to 47 devices, and its bench reads its lowest gain, 57.47 dB at ss_hot, as on Magic's netlist (57.46 dB, run O1).
+
+## The whole modulator on the extracted int1 missed cm_loops
+
+Run E1, `.ci/run` in a clean clone of commit 50ff344, ran every whole-modulator bench on the extracted int1. cm_loops read 24.3 to 26.3 mV against its 25 mV limit (26.3 mV at ss_hot), where the schematic reads 3.8 to 13.2 mV (run J). loop_sine read 73.6 dB and loop_dc's mean error stayed at 0.00056 FS. loop_mid stopped with 'timestep too small' at tt (52.6 ns, in the supply ramp) and at ss_hot (276 ns). With xmu 0.45 in that deck the tt and ss_hot runs completed and ff_hot and ss_cold stopped instead (run M3), and gear steps completed 320 ns cuts at tt and ss_hot (run M2).
+
+Run W0 and run W1 are 700 ns cuts of loop_dc at tt on the schematic and on the extracted int1, with the integrator nodes recorded. On the schematic the summing nodes sit at 0.315 V late in p1 and 0.324 V in p2, and x1's common mode stays within 5 mV of vcmo. On the extracted int1 the top plates settle 8.5 mV higher in p1 (vcmi rose with them), the summing nodes droop to 0.308 V while the CMFB pulls x1 down in p1, and when p2 joins the two the summing nodes jump by 29 mV to 0.337 V. x1's common mode follows that step through Ci, because its own common-mode loop acts only through the sense capacitors onto 2.3 pF of sink gates, and ends p2 at 25.6 mV above vcmo. The charge that the top plates return to vcmi each p1 keeps vcmi high, which closes the loop. Taking the wiring of the CMFB nets, of the summing nodes and top plates, or of the outputs out of the extracted netlist left the error at 24 to 26 mV (runs V2 to V4), and so did the kit's pre-layout device parameters or the model's own junction sizes (runs V5 and V6), so no single parasitic was found to cause it. The whole modulator runs on the int1 schematic with its estimated wire loads until the common-mode path is mended, and int1-extracted stays on the open list.

@@ -191,7 +191,7 @@ Run F, the clean-clone run of commit 407a707 on an earlier machine, is kept belo
 
 ## Drawn blocks
 
-Once int1 is drawn, every whole-modulator bench simulates its extracted netlist. Magic gives one device a finger, which nearly doubled the cost of a clock, so the sign-off simulates a netlist with the equal fingers merged (failure notes). The cuts below are 425 ns of loop_dc at tt through a study configuration, one ngspice run each, two at a time, counted with `rusage all`.
+Magic gives one device a finger, which nearly doubled the cost of a clock of the whole modulator on the extracted int1, so the sign-off simulates netlists with the equal fingers merged (failure notes). The whole modulator runs on the int1 schematic for now, and only the ota1 bench and signoff/int1.toml's noise bench simulate drawn blocks. The cuts below are 425 ns of loop_dc at tt through a study configuration, one ngspice run each, two at a time, counted with `rusage all`.
 
 | Run | int1 | Equations | Iterations | Analysis time | Matrix load |
 |---|---|---|---|---|---|
@@ -205,6 +205,11 @@ The ota1 bench ran 2.5 to 3 times slower on Magic's netlist of ota1 than on the 
 
 | Run | What was run |
 |---|---|
+| E1 | `.ci/run` in a clean clone of commit 50ff344, empty HOME, with the whole modulator on the extracted int1: SIGNOFF FAIL on cm_loops and loop_mid (failure notes), 56.6 minutes and 328 CPU-minutes |
+| M0, M1 | 700 ns cuts of loop_dc at tt printing the integrators' common modes, on the int1 schematic and on the extracted int1 |
+| M2, M3 | 320 ns cuts of loop_mid at tt and ss_hot at plain trapezoidal steps, with xmu 0.45 and with gear steps, and loop_mid with xmu 0.45 at the four corners |
+| V2 to V6 | M1 again on the extracted int1 without the wiring of one group of nets, with the kit's pre-layout device parameters, and without Magic's junction sizes |
+| W0, W1 | 700 ns cuts of loop_dc at tt recording the integrator's nodes, on the schematic and on the extracted int1 |
 | C1 to C3 | 425 ns cuts of loop_dc at tt on the int1 schematic, on Magic's netlist of the drawn int1 and on that netlist with its fingers merged, on the blocks and schematics of commit 729b3bb, C1 and C2 before that commit added the merge |
 | N1, N2 | `signoff sim signoff/sdm.toml noise --corner tt` on Magic's netlist of int1 and on the merged one |
 | L1, L2 | `signoff sim signoff/sdm.toml settle` at tt on Magic's netlist of int1, and at the four corners on the merged one |
