@@ -20,7 +20,7 @@ The input is sampled on the DAC's own units. In p1 the bottom plates of units 0 
 
 ## Results
 
-The first integrator and its OTA are now drawn, and their own configurations sign them off on the extracted netlists (signoff/int1.toml and signoff/ota1.toml, both SIGNOFF PASS in run E1). Run E1 is `.ci/run` in a clean clone of commit 50ff344 on an 8-core machine with an empty HOME. In that commit the whole modulator also ran on the extracted int1, and it missed cm_loops (26.3 mV at ss_hot against 25 mV) and stopped twice in loop_mid, so the modulator's benches run on the int1 schematic with its estimated wire loads again, and the whole-modulator figures below are still those of run J (commit dabe36f). The circuits of those benches are the same as in run J. The failure notes give the cause as far as it was traced. The ota1 rows come from the extracted ota1 and the noise row from the extracted int1 (run E1). Runs C, D and F are the clean-clone and single-bench runs of earlier stages (commits 1f720bb, 85870e6 and 407a707), named where a figure is compared with them.
+The first integrator and its OTA are now drawn, and their own configurations sign them off on the extracted netlists (signoff/int1.toml and signoff/ota1.toml, both SIGNOFF PASS in run E1). Run E1 is `.ci/run` in a clean clone of commit 50ff344 on an 8-core machine with an empty HOME. In that commit the whole modulator also ran on the extracted int1, and it missed cm_loops (26.3 mV at ss_hot against 25 mV) and stopped twice in loop_mid, so the modulator's benches run on the int1 schematic with its estimated wire loads again, and the whole-modulator figures below are still those of run J (commit dabe36f). The circuits of those benches are the same as in run J. The failure notes give the cause as far as it was traced. Run E2, `.ci/run` in a clean clone of commit 55a6eea with an empty HOME, ended SIGNOFF PASS on int1 and ota1 and SIGNOFF OPEN on sdm, with 17 of 23 spec items met and every failure on the open list, in 45.4 minutes and 260 CPU-minutes. Its whole-modulator figures equal run J's to the printed digit. The ota1 rows come from the extracted ota1 and the noise row from the extracted int1 (run E1). Runs C, D and F are the clean-clone and single-bench runs of earlier stages (commits 1f720bb, 85870e6 and 407a707), named where a figure is compared with them.
 
 The design targets are the margins that the schematic should keep before the first integrator is drawn. They are not rows.
 

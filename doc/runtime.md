@@ -205,6 +205,7 @@ The ota1 bench ran 2.5 to 3 times slower on Magic's netlist of ota1 than on the 
 
 | Run | What was run |
 |---|---|
+| E2 | `.ci/run` in a clean clone of commit 55a6eea, empty HOME, with the whole modulator back on the int1 schematic: exit 0, SIGNOFF PASS on int1 and ota1, SIGNOFF OPEN on sdm, 45.4 minutes and 260 CPU-minutes; loop_dc ended at minute 31.2, and the 18 ota1 runs on the merged extracted ota1 took 9.9 minutes of run time in all (8.7 on the schematic in run J) |
 | E1 | `.ci/run` in a clean clone of commit 50ff344, empty HOME, with the whole modulator on the extracted int1: SIGNOFF FAIL on cm_loops and loop_mid (failure notes), 56.6 minutes and 328 CPU-minutes |
 | M0, M1 | 700 ns cuts of loop_dc at tt printing the integrators' common modes, on the int1 schematic and on the extracted int1 |
 | M2, M3 | 320 ns cuts of loop_mid at tt and ss_hot at plain trapezoidal steps, with xmu 0.45 and with gear steps, and loop_mid with xmu 0.45 at the four corners |
