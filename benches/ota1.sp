@@ -9,7 +9,7 @@ First OTA in its own integrator: gain, offset, loop phase margins
 * 2.3 uV (1.2 uV in three mismatch samples at tt). The p2 margin rose by 0.15
 * to 0.27 deg, because the adder branch now resets on p1r as in the adder
 * (0.21 deg at tt at reltol 1e-4). On the drawn ota1 the gain moved by 0.08 dB
-* at ss_hot in wide mode and by 0.02 dB or less at tt. Every operating point of
+* at ss_hot in wide mode and by 0.02 dB or less at tt (run O5). Every operating point of
 * this bench ends in gmin stepping, so noopiter skips the plain Newton attempt.
 .option method=gear reltol=3e-3 noopiter
 
@@ -69,7 +69,7 @@ xclk vdd 0 clk p1 p1b p1e p1eb p2 p2b p2e p2eb p1r p1rb clkq clkd clkgen
 
 * the first integrator's own network
 xnet vdd 0 vref inp inn x1p x1n sump sumn topp topn vcmi1 vcmi2 rst rstb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 p1 p1b p1e p2 p2b p2e int1_network
-* wiring of the drawn network, the estimate that the schematic carried
+* wire loads of the network, estimated before it was drawn
 xwtp topp 0 cparasitic c=40f
 xwtn topn 0 cparasitic c=40f
 xwsp sump 0 cparasitic c=15f

@@ -2,6 +2,7 @@
 #
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/int1.py
 # (make layout), or with -rd block=caps for one block alone.
+import collections
 import os
 import sys
 
@@ -13,14 +14,7 @@ import cmfb
 import dacrow
 import ota1
 import switches
-
-M2 = (10, 0)
-M3 = (30, 0)
-M4 = (50, 0)
-VIA2 = (29, 0)
-VIA3 = (49, 0)
-M3_LABEL = (30, 25)
-M2_LABEL = (10, 25)
+from layers import METAL2, METAL2_LABEL, METAL3, METAL3_LABEL, METAL4, VIA2, VIA3
 
 GRID = 0.005
 WIRE = 0.4
@@ -40,8 +34,7 @@ PORTS = ("vdd vss vref inp inn outp outn sump sumn topp topn cmfb vcmi vcms vcmo
          + " ".join(f"s{i}" for i in range(15))
          + " vbp vbpc vbnc vbn p1 p1b p1e p2 p2b p2e").split()
 
-# Nets inside int1 are named as in its schematic; ota1 and cmfb are
-# subcircuits, so their pins are renamed to the nets they sit on.
+# ota1's inputs sit on the summing nodes crossed, as in the int1 schematic
 OTA_NETS = {"inp": "sumn", "inn": "sump"}
 
 
@@ -84,7 +77,7 @@ class Block:
         top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(db.DVector(self.x, self.y))))
 
     def stubs(self, edge):
-        # (net, x1, x2) of the Metal2 stubs that end on one edge, in top coordinates
+        # (net, x1, x2, y) of the Metal2 stubs that end on one edge, in top coordinates
         y = self.bbox.top if edge == "top" else self.bbox.bottom
         found = []
         for net, boxes in self.pins.items():
@@ -127,10 +120,10 @@ class Channel:
         tracks, level = [], {}
         for net in sorted(span, key=lambda n: span[n][0]):
             lo, hi = span[net]
+            rail = net in RAILS
             for k, t in enumerate(tracks + [[]]):
                 if k == len(tracks):
                     tracks.append(t)
-                rail = net in RAILS
                 if all(lo > span[n][1] + TRACK_GAP * 2 or hi < span[n][0] - TRACK_GAP * 2
                        for n in t) and all((n in RAILS) == rail for n in t):
                     t.append(net)
@@ -148,7 +141,7 @@ class Channel:
 
     def draw(self, top, y0):
         layout = top.layout()
-        m2, m3, m4, v2, v3 = (layout.layer(*l) for l in (M2, M3, M4, VIA2, VIA3))
+        m2, m3, m4, v2, v3 = (layout.layer(*l) for l in (METAL2, METAL3, METAL4, VIA2, VIA3))
         self.y0 = y0
         below, above = self.stubs()
         for net in self.level:
@@ -204,11 +197,8 @@ def build(layout):
     channels = [lower, inner, upper, outer]
 
     # nets of several channels meet on Metal4 trunks at the left
-    seen = {}
-    for c in channels:
-        for net in c.nets():
-            seen.setdefault(net, []).append(c)
-    shared = sorted(n for n, cs in seen.items() if len(cs) > 1)
+    seen = collections.Counter(net for c in channels for net in c.nets())
+    shared = sorted(n for n, count in seen.items() if count > 1)
     left = min(b.x + b.bbox.left for b in bottom + [array, row]) - 3.0
     trunk_x = {net: left - k * TRUNK_PITCH for k, net in enumerate(shared)}
     for c in channels:
@@ -224,7 +214,7 @@ def build(layout):
     outer.draw(top, row.y + row.bbox.top)
 
     # trunks
-    m4, v3 = layout.layer(*M4), layout.layer(*VIA3)
+    m4, v3 = layout.layer(*METAL4), layout.layer(*VIA3)
     for net, x in trunk_x.items():
         ys = [c.track_y(net) for c in channels if net in c.level]
         w = RAIL if net in RAILS else WIRE
@@ -233,7 +223,7 @@ def build(layout):
             vias(top, v3, x - w / 2, ya, x + w / 2, yb)
 
     # port labels on the tracks
-    label = layout.layer(*M3_LABEL)
+    label = layout.layer(*METAL3_LABEL)
     for net in PORTS:
         c = next((c for c in channels if net in c.level), None)
         if c is None:
@@ -264,7 +254,7 @@ def write_block(module):
     # int1 the blocks carry no labels, because their pin names are not int1's.
     layout = new_layout()
     cell, pins = module.draw(layout)
-    label = layout.layer(*M2_LABEL)
+    label = layout.layer(*METAL2_LABEL)
     for net, boxes in pins.items():
         for b in boxes:
             cell.shapes(label).insert(db.DText(net, db.DTrans(b.center() - db.DPoint())))

@@ -1,24 +1,8 @@
 # First integrator OTA, rows of IHP PCells mirrored about the vertical centre line
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-NWELL = (31, 0)
-PSD = (14, 0)
-METAL2_LABEL = (10, 25)
-BOUNDARY = (189, 4)
+from layers import (BOUNDARY, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD,
+                    TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4)
 
 WIDTH = 100.0
 CENTRE = WIDTH / 2

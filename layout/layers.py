@@ -1,0 +1,22 @@
+# IHP SG13G2 drawing layers (layer, datatype) used by the layout scripts
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+NWELL = (31, 0)
+PSD = (14, 0)
+BOUNDARY = (189, 4)
+
+# port texts
+METAL2_LABEL = (10, 25)
+METAL3_LABEL = (30, 25)

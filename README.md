@@ -71,7 +71,7 @@ The capacitor array sits in the middle, with the DAC driver row above it and ota
 - The input pair of ota1 is two rows of ABBA units with shorted dummies at the ends, in a well of its own on the tail node, because the schematic ties the pair's bodies to its sources. Every other pair is mirrored about the OTA's centre line.
 - The DAC row repeats one slice of a unit's drivers and its two input switches fifteen times on continuous rails, so every unit sees the same drive and the same input path.
 
-Magic extracts capacitance only. On the summing nodes the drawn int1 adds 146 fF of wiring each, against the 15 fF that the schematic estimated, and the two sides differ by 0.2 fF. Of that, about 83 fF is the gate wiring of ota1's input pair, and about 40 fF lies in the array (16 fF of it to the output beside Ci1). Only 15 fF of the total goes to ground. The top plates carry 57 fF each and the outputs 150 and 143 fF. signoff/int1.toml simulates the noise bench on this extracted int1, and the sdm configuration simulates the ota1 bench on the extracted ota1 alone. Both netlists have their parallel fingers merged (python/merge_fingers.py), which gives the same figures at about half the cost (failure notes). The whole modulator on the extracted int1 kept the integrator's output common mode 24 to 26 mV above its target at every corner, against 4 to 13 mV on the schematic, so it stays on the schematic until that is mended (signoff/pending).
+Magic extracts capacitance only. In its netlist of the layout of commit 55a6eea (`make layout`), the drawn int1 adds 146 fF of wiring to each summing node, against the 15 fF that the schematic estimated, and the two sides differ by 0.2 fF. Of that, about 83 fF is the gate wiring of ota1's input pair, and about 40 fF lies in the array (16 fF of it to the output beside Ci1). Only 15 fF of the total goes to ground. The top plates carry 57 fF each and the outputs 150 and 143 fF. signoff/int1.toml simulates the noise bench on this extracted int1, and the sdm configuration simulates the ota1 bench on the extracted ota1 alone. Both netlists have their parallel fingers merged (python/merge_fingers.py), which gives the same figures at about half the cost (failure notes). The whole modulator on the extracted int1 kept the integrator's output common mode 24 to 26 mV above its target at every corner, against 4 to 13 mV on the schematic, so it stays on the schematic until that is mended (signoff/pending).
 
 ## Commands
 
