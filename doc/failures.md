@@ -299,3 +299,7 @@ Fingers that share all four nets and every size are one device with m fingers, e
 Run E1, `.ci/run` in a clean clone of commit 50ff344, ran every whole-modulator bench on the extracted int1. cm_loops read 24.3 to 26.3 mV against its 25 mV limit (26.3 mV at ss_hot), where the schematic reads 3.8 to 13.2 mV (run J). loop_sine read 73.6 dB and loop_dc's mean error stayed at 0.00056 FS. loop_mid stopped with 'timestep too small' at tt (52.6 ns, in the supply ramp) and at ss_hot (276 ns). With xmu 0.45 in that deck the tt and ss_hot runs completed and ff_hot and ss_cold stopped instead (run M3), and gear steps completed 320 ns cuts at tt and ss_hot (run M2).
 
 Run W0 and run W1 are 700 ns cuts of loop_dc at tt on the schematic and on the extracted int1, with the integrator nodes recorded. On the schematic the summing nodes sit at 0.315 V late in p1 and 0.324 V in p2, and x1's common mode stays within 5 mV of vcmo. On the extracted int1 the top plates settle 8.5 mV higher in p1 (vcmi rose with them), the summing nodes droop to 0.308 V while the CMFB pulls x1 down in p1, and when p2 joins the two the summing nodes jump by 29 mV to 0.337 V. x1's common mode follows that step through Ci, because its own common-mode loop acts only through the sense capacitors onto 2.3 pF of sink gates, and ends p2 at 25.6 mV above vcmo. The charge that the top plates return to vcmi each p1 keeps vcmi high, which closes the loop. Taking the wiring of the CMFB nets, of the summing nodes and top plates, or of the outputs out of the extracted netlist left the error at 24 to 26 mV (runs V2 to V4), and so did the kit's pre-layout device parameters or the model's own junction sizes (runs V5 and V6), so no single parasitic was found to cause it. The whole modulator runs on the int1 schematic with its estimated wire loads until the common-mode path is mended, and int1-extracted stays on the open list.
+
+## CMFB capacitors at 0.21 um of Metal5
+
+The CMFB's four capacitors stood at a pitch of 8.61 um, which left 0.21 um between their 8.4 um bottom plates on Metal5. That meets the plain Metal5 space (M5.b, 0.21 um) but not M5.e, 0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um, at two gaps of int1. The kit's KLayout deck, as the sign-off runs it, reports no M5.e there, because its separation check between the metal and its own wide part is shielded by the plate's coinciding edge. Run DR1 is the deck's M5.e steps in KLayout on the int1 drawing of commit 4fb5e5c, once as the deck has them and once with the separation check transparent: the first counted no violation and the second the two gaps. The CMFB's capacitors now stand at 8.64 um, as the array's columns do. The transparent check with the M5.e values on Metal1 to Metal5 of the new int1 and ota1 drawings counts none (run DR2), and `signoff run signoff/int1.toml` on the new drawing ends SIGNOFF PASS with noise_narrow at 29.6 uV (run DR3).
