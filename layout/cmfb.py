@@ -8,7 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from dacrow import Canvas, mos  # noqa: E402
 
 CAP = 7.2
-CAP_PITCH = 8.64    # 8.4 um bottom plates 0.24 um apart, the Metal5 space beside a wide line (M5.e)
+PLATE = 0.6         # a cap_cmim's Metal5 bottom plate reaches this far past its top plate
+CAP_PITCH = CAP + 2 * PLATE + 0.24    # bottom plates at the Metal5 space beside a wide line (M5.e)
 X0 = 5.0            # left edge of the first MIM
 MIDDLE = X0 + (3 * CAP_PITCH + CAP) / 2
 WIDTH = X0 + 3 * CAP_PITCH + CAP + 1.6
@@ -121,9 +122,9 @@ def draw(layout):
 
     # The sense caps' bottom plates join across the gap, and the cmfb lead
     # drops from there to its track.
-    left_plate = X0 + CAP_PITCH + CAP + 0.6
-    right_plate = X0 + 2 * CAP_PITCH - 0.6
-    c.box("m5", left_plate - 0.1, CAP_Y - 0.6, right_plate + 0.1, CAP_Y + CAP + 0.6)
+    left_plate = X0 + CAP_PITCH + CAP + PLATE
+    right_plate = X0 + 2 * CAP_PITCH - PLATE
+    c.box("m5", left_plate - 0.1, CAP_Y - PLATE, right_plate + 0.1, CAP_Y + CAP + PLATE)
     c.place(plate_stack, MIDDLE, CAP_Y + CAP / 2)
     via2(MIDDLE, TRACKS["cmfb"])
     c.box("m2", MIDDLE - 0.1, TRACKS["cmfb"] - 0.15, MIDDLE + 0.1, HEIGHT - 2.0)

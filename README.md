@@ -61,7 +61,7 @@ Every open item is listed in signoff/pending with its reason, and doc/runtime.md
 
 ## Layout
 
-The first integrator (int1) is drawn with klayout.db and the PDK's PCells by layout/int1.py, which `make` runs. It holds ota1, its CMFB, the top-plate and reset switches, Ci1 and the 15-unit DAC of both sides with its drivers and input switches, in 203 x 283 um (57,600 um²). ota1 alone is 100 x 125 um (12,500 um²).
+The first integrator (int1) is drawn with klayout.db and the PDK's PCells by layout/int1.py, which `make` runs. It holds ota1, its CMFB, the top-plate and reset switches, Ci1 and the 15-unit DAC of both sides with its drivers and input switches, in 203.5 x 283.2 um (57,644 um², `signoff run signoff/int1.toml` in run DR3). ota1 alone is 100 x 124.7 um (12,468 um², run E3).
 
 ![int1 as drawn](doc/int1_layout.png)
 

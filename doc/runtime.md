@@ -205,6 +205,9 @@ The ota1 bench ran 2.5 to 3 times slower on Magic's netlist of ota1 than on the 
 
 | Run | What was run |
 |---|---|
+| E3 | `.ci/run` in a clean clone of commit 46cab0f, empty HOME, with the CMFB's capacitors at their new pitch: exit 0, SIGNOFF PASS on int1 and ota1, SIGNOFF OPEN on sdm with 17 of 23 spec items met and its figures equal to E2's, 58.7 minutes and 335 CPU-minutes; loop_dc ended at minute 40. The loop benches simulate the same circuits as in E2, and why they ran slower was not looked into |
+| DR1, DR2 | the kit deck's M5.e steps in KLayout, as the deck has them and with the separation check transparent, on the int1 drawing of commit 4fb5e5c (DR1), and transparent with the M5.e values on Metal1 to Metal5 of the int1 and ota1 drawings of commit 8207430 (DR2) |
+| DR3 | `signoff run signoff/int1.toml` on the tree of commit 8207430: SIGNOFF PASS, noise_narrow 29.6 uV, int1.area_um2 57,644 |
 | E2 | `.ci/run` in a clean clone of commit 55a6eea, empty HOME, with the whole modulator back on the int1 schematic: exit 0, SIGNOFF PASS on int1 and ota1, SIGNOFF OPEN on sdm, 45.4 minutes and 260 CPU-minutes; loop_dc ended at minute 31.2, and the 18 ota1 runs on the merged extracted ota1 took 9.9 minutes of run time in all (8.7 on the schematic in run J) |
 | E1 | `.ci/run` in a clean clone of commit 50ff344, empty HOME, with the whole modulator on the extracted int1: SIGNOFF FAIL on cm_loops and loop_mid (failure notes), 56.6 minutes and 328 CPU-minutes |
 | M0, M1 | 700 ns cuts of loop_dc at tt printing the integrators' common modes, on the int1 schematic and on the extracted int1 |
